@@ -1,0 +1,72 @@
+# paced-cyclic-adc: build and run targets. `make typ` runs the main job, `make test` the tests and
+# the sign-off run. signoff is a tool the project needs (see README.md); only SIGNOFF PASS is
+# signed off.
+
+SHELL      := /bin/bash
+CONFIG     := signoff/cyclic_adc.toml
+CORNER     ?= tt
+SAMPLES    ?= 3
+IVERILOG   := iverilog -g2012
+export TMPDIR ?= /tmp
+
+LOGIC_SRC  := rtl/sequencer.sv benches/tester_top.sv
+
+.PHONY: all logic typ corners mc testmode core model test unit signoff pending clean
+
+all: logic
+
+# Icarus images of the logic that decks run through d_cosim (built from source, never committed)
+logic: build/logic/tester_ready4.vvp build/logic/recombine_tb.vvp
+
+build/logic/tester_ready4.vvp: $(LOGIC_SRC)
+	@mkdir -p $(@D)
+	$(IVERILOG) -Ptester_top.READY_CYCLES=4 -o $@ $(LOGIC_SRC)
+
+build/logic/recombine_tb.vvp: rtl/recombine.sv benches/recombine_tb.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -o $@ benches/recombine_tb.sv rtl/recombine.sv
+
+# the whole converter on transistors at typical: eight held inputs and the test mode
+typ: logic
+	signoff sim $(CONFIG) convert --corner tt
+
+# the same at the slow and fast corners, and the mismatch benches
+corners: logic
+	signoff sim $(CONFIG) convert --corner ss
+	signoff sim $(CONFIG) convert --corner ff
+
+mc: logic
+	signoff sim $(CONFIG) offset --corner tt --samples 30
+	signoff sim $(CONFIG) ripple --corner tt --samples $(SAMPLES)
+	signoff sim $(CONFIG) ripple --corner ss --samples $(SAMPLES)
+
+# the tester sequence on transistors: G_A, G_B and the weight word at one corner
+testmode: logic
+	signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E "G_A|G_B|^W|weights|record tm|W from"
+
+core:
+	@echo "make core: not built yet. The MDAC core is not drawn: no KLayout script, DRC, LVS or"
+	@echo "extracted benches exist yet (signoff/pending lists the core)."
+	@exit 1
+
+model:
+	@echo "make model: not built yet. The real-number SystemVerilog model does not exist yet"
+	@echo "(signoff/pending lists the model and its rows)."
+	@exit 1
+
+# unit tests of the project's own code, then the whole sign-off run
+unit: logic
+	@bash tests/run_unit.sh
+
+test: unit signoff
+
+signoff: logic
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@echo "== signoff/pending (open items, printed by every run)"; cat signoff/pending
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

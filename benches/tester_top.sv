@@ -1,0 +1,150 @@
+// tester_top: the production tester around the sequencer, as run inside ngspice (d_cosim, Icarus).
+// It is a bench, not product logic: it reads a program of conversions, drives the sequencer's
+// command inputs, records every conversion's raw decision stream in the record format of
+// tester/weight.tcl, and logs when each conversion starts so that the deck's held inputs can be
+// checked against the schedule.
+//
+// Files, in the run folder unless plusargs +prog:FILE, +rec:FILE, +log:FILE name others
+// (a colon, not "=", which ngspice reads as a parameter in d_cosim sim_args):
+//   tester.prog  one command a line:  cv LABEL              a normal conversion
+//                                     tp LABEL PAIR SIDE     a test pair: PAIR A or B takes the
+//                                                            forced D1; SIDE + (near +Vref/4) or -
+//   tester.rec   records:  <cv|tm> LABEL PAIR FORCE c1 .. cN
+//   tester.log   "ready T", "start LABEL MODE PAIR FORCE T" per conversion, "done T" (T in ns)
+// Ports: the analog side's bridges fill the inputs, then the outputs, in declaration order.
+`timescale 1ns/1ps
+module tester_top #(
+  parameter int unsigned READY_CYCLES = 60
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d_h,
+  input  logic d_m,
+  output logic trk,
+  output logic sel,
+  output logic msel,
+  output logic nfrc,
+  output logic fh_n,
+  output logic fm_n,
+  output logic ready
+);
+  logic start = 1'b0, tm = 1'b0, tm_pair = 1'b0, tm_side = 1'b0;
+  logic sdo_h, sdo_l, sdv, sdf, sdl, sdp, tmb;
+
+  sequencer #(.READY_CYCLES(READY_CYCLES)) u_seq (
+    .clk, .rst_n, .start, .tm, .tm_pair, .tm_side, .d_h, .d_m,
+    .ready, .trk, .sel, .msel, .nfrc, .fh_n, .fm_n,
+    .sdo_h, .sdo_l, .sdv, .sdf, .sdl, .sdp, .tmb
+  );
+
+  // program
+  localparam int MAXTOK = 64;
+  string  kind [MAXTOK];
+  string  label[MAXTOK];
+  logic   tpair[MAXTOK];
+  logic   tside[MAXTOK];
+  int     ntok = 0;
+  int     k = 0;
+
+  // conversions started and not yet recorded
+  string  qlabel[$];
+  string  rec_mode, rec_label, rec_pair, rec_force, rec_bits;
+  int     fprog, frec, flog, n;
+  string  a, b, c, d, line;
+  bit     done_logged = 0;
+  logic [5:0] prev_cur = 6'd0;
+
+  string  fn_prog, fn_rec, fn_log;
+  initial begin
+    if (!$value$plusargs("prog:%s", fn_prog)) fn_prog = "tester.prog";
+    if (!$value$plusargs("rec:%s", fn_rec)) fn_rec = "tester.rec";
+    if (!$value$plusargs("log:%s", fn_log)) fn_log = "tester.log";
+    fprog = $fopen(fn_prog, "r");
+    if (fprog == 0) $fatal(1, "tester_top: cannot read %s", fn_prog);
+    while (!$feof(fprog)) begin
+      line = "";
+      n = $fgets(line, fprog);
+      if (n <= 0) break;
+      a = "";
+      n = $sscanf(line, "%s", a);
+      if (n != 1 || a.len() == 0 || a.substr(0, 0) == "#") continue;
+      if (ntok >= MAXTOK) $fatal(1, "tester_top: more than %0d commands", MAXTOK);
+      if (a == "cv") begin
+        n = $sscanf(line, "%s %s", a, b);
+        if (n != 2) $fatal(1, "tester_top: cv without a label: %s", line);
+        kind[ntok] = "cv"; label[ntok] = b; tpair[ntok] = 0; tside[ntok] = 0;
+      end else if (a == "tp") begin
+        n = $sscanf(line, "%s %s %s %s", a, b, c, d);
+        if (n != 4) $fatal(1, "tester_top: tp needs LABEL PAIR SIDE: %s", line);
+        if (c != "A" && c != "B") $fatal(1, "tester_top: pair must be A or B: %s", c);
+        if (d != "+" && d != "-") $fatal(1, "tester_top: side must be + or -: %s", d);
+        kind[ntok] = "tp"; label[ntok] = b; tpair[ntok] = (c == "B"); tside[ntok] = (d == "+");
+      end else begin
+        $fatal(1, "tester_top: unknown command %s", a);
+      end
+      ntok = ntok + 1;
+    end
+    if (ntok == 0) $fatal(1, "tester_top: %s holds no command", fn_prog);
+    $fclose(fprog);
+    frec = $fopen(fn_rec, "w");
+    flog = $fopen(fn_log, "w");
+    $fdisplay(frec, "# raw decision records written by benches/tester_top.sv in an ngspice run");
+  end
+
+  // commands change on the rising edge, half a period before the sequencer takes them
+  always @(posedge clk) begin
+    if (ready && k < ntok) begin
+      start   <= 1'b1;
+      tm      <= (kind[k] == "tp");
+      tm_pair <= tpair[k];
+      tm_side <= tside[k];
+    end else begin
+      start   <= 1'b0;
+      tm      <= 1'b0;
+    end
+  end
+
+  // after each falling edge: conversion starts and the decision stream
+  always @(negedge clk) begin
+    #0.2;
+    if (ready && $time > 0 && flog != 0) begin
+      if (u_seq.sdv) begin
+        if (u_seq.sdf) begin
+          rec_mode  = u_seq.conv_tm ? "tm" : "cv";
+          rec_pair  = u_seq.conv_p ? "B" : "A";
+          if (!u_seq.conv_tm) rec_force = "-";
+          else if (u_seq.pair_side) rec_force = u_seq.pair_second ? "+1" : "0";
+          else rec_force = u_seq.pair_second ? "0" : "-1";
+          rec_bits  = "";
+        end
+        rec_bits = {rec_bits, " ", u_seq.sdo_h ? "1" : "0", u_seq.sdo_l ? "1" : "0"};
+        if (u_seq.sdl) begin
+          rec_label = qlabel.pop_front();
+          $fdisplay(frec, "%s %s %s %s%s", rec_mode, rec_label, rec_pair, rec_force, rec_bits);
+          $fflush(frec);
+        end
+      end
+      if (u_seq.cur == 6'd1 && prev_cur != 6'd1) begin
+        if (!u_seq.pair_second) begin
+          if (k >= ntok) $fatal(1, "tester_top: a conversion started with no command left");
+          qlabel.push_back(label[k]);
+          if (kind[k] == "tp") qlabel.push_back(label[k]);
+          k = k + 1;
+        end
+        $fdisplay(flog, "start %s %s %s %.3f", qlabel[qlabel.size() - 1],
+                  u_seq.conv_tm ? "tm" : "cv", u_seq.conv_p ? "B" : "A", $realtime);
+      end
+      if (!done_logged && ntok > 0 && k >= ntok && qlabel.size() == 0) begin
+        $fdisplay(flog, "done %.3f", $realtime);
+        $fflush(flog);
+        done_logged = 1;
+      end
+    end
+    prev_cur = u_seq.cur;
+  end
+
+  always @(posedge ready) if (flog != 0) begin
+    $fdisplay(flog, "ready %.3f", $realtime);
+    $fflush(flog);
+  end
+endmodule

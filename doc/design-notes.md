@@ -1,0 +1,76 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry: what failed, in which run, why, and what changed. Attempts at a row that stays unmet
+are recorded here too (what was tried, the figure it gave, the run).
+
+## Simulation set-up
+
+- **Whole-converter decks slow and stiff with the sequencer in d_cosim.** With XSPICE devices
+  present ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"); a
+  decision-bench deck took 13,084 Newton iterations for 1.2 us (68 s). `xtrtol=7` halved the
+  iterations but then the decks stopped with "timestep too small" near clock edges (decision bench
+  at 0.65, 2.20 and 4.35 us; convert deck at 0.90 us). Runs of `signoff sim ... decision` and
+  hand-run copies of the convert deck, 2026-12-20. Fix: see the entry below.
+- **Command benches see only their `cell`.** The convert bench with `cell = "mdac_core"` got a
+  netlist with mdac_core and its children only ("unknown subckt ... refladder"). Fix: the
+  whole-converter benches list every leaf block in `cell`.
+- **d_cosim arguments with '='.** `sim_args=["x.vvp", "+prog=FILE"]` stops ngspice ("Undefined
+  parameter"): it reads the '=' as a parameter assignment. Fix: the tester takes `+prog:FILE`.
+
+## MDAC core (cells/opamp.sp, cells/bootswitch.sp, cells/mdac_core.sp)
+
+- **Boost gate did not recharge at ss.** In the 2.5 ns off gap the top boost device's gate
+  followed the control, so the boost capacitor drained into the gate pull-down and the next on edge
+  reached only 0.7 V. Fix: the top device's gate comes from an inverter of `on`, with 1 um
+  pull-down and charge devices; off takes 0.2 ns, on 0.5 ns.
+- **Bench started with boosted switches on.** With the boost capacitors empty at t = 0, pair A never
+  sampled and r1 read -0.745 V at ss. Fix: every boosted switch starts off for 13 to 20 ns in the
+  block benches; in the converter the power-up wait covers it.
+- **CMFB replica mismatch.** The output common mode sat 17 to 27 mV off: the CMFB mirror device and
+  its replica diode ran at different Vds in weak inversion. Fix: both cascoded (mcc/mcr) and the
+  width ratio set for balance; within +-3 mV at mid-scale at tt, ss and ff.
+- **Slew-limited first stage.** A 10 uA cascode branch slewed the Miller capacitor at 17 V/us a side
+  and the 1 V step took 40 ns at ss. Fix: 30 uA branches and 50 uA fold sinks.
+- **CMFB kick inside the settling window.** Refresh capacitors connected to the outputs at 51 ns
+  pulled charge in proportion to each output's distance from VCMO: a 10 mV differential kick, 0.6 mV
+  error at 75 ns at tt. Fix: they connect at the phase start (ck1 = clock high), inside the slewing;
+  0.0007 mV at tt.
+- **Switches near VCMI weak at ss, -40 C.** 2 um nmos gave 4.7 kohm (top plate) and 44.7 kohm
+  (summing node). Fix: 8 um top plate, 6 um summing node, 8 um DAC nmos, 6 um DAC pmos: 0.92 to
+  1.1 kohm at ss (the summing-node switch stays 1.095 kohm, just over its 1 kohm budget: pending).
+- **Stage-1 headroom.** Fold sinks and loads sat at Vdsat at ss (-2 mV margin). Fix: cascode bias
+  stacks resized, wider loads, tail and reference diode; 5.8 mV margin at ss. At ff the pmos
+  cascodes leave saturation by 72 to 101 mV at full swing (Vsg of the second stage is only 0.40 V
+  hot) and the loop bench's operating-point check stops: open. Tried: second-stage L = 0.4 um, which
+  left -35 mV at ff and dropped the tt CMFB margin to 45.8 deg, so it was reverted. A fix needs a
+  topology change (an nmos second stage, or a cascode bias that tracks the second stage's Vsg).
+- **Loop bench operating point.** 1 MH DC-only inductors stalled the transient; the operating point
+  with floating capacitor nodes gave NaN. Fix: a series 1e15 ohm during the transient switched to
+  1 ohm for op and ac, and rshunt = 1e12.
+
+## Comparator, reference ladder, bias
+
+- **Kickback moved the trip points.** The first cut's trip search ended at its +-128 mV limits: the
+  tail's turn-on kicked the unbuffered 25 fF gate nodes down 100 to 150 mV while the decoupled taps
+  held. Fix: 150 fF hold capacitors (trip then +13/-8 mV off) and a dummy nmos on each gate with
+  source and drain on the clock, which returns its channel charge (within +-1.1 mV at every corner).
+- **Unequal output loading.** `valid = nand2(xl, xr)` loaded the latch nodes unequally: 2 to 5 mV
+  systematic offset. Fix: each latch node drives one inverter; `valid = or2(q, qb)`.
+- **Taps moved on a strobe.** 5.4 pF per tap moved thh/thl by 1.3 mV; dummies on the threshold
+  gates made it 1.8 mV. Fix: 14.7 pF on thh and thl: 0.41 mV (0.60 mV at ff).
+- **Start-up leg current.** A detector pmos from vdd gated by vbn drew 172 nA after start (limit
+  100 nA). Fix: detector sourced from vbp (Vsg about 0.2 V), well on vdd; pA at tt, 9 nA at ff.
+- **Random "timestep too small" in the offset bench.** 1 and then 3 of 30 mismatch samples stopped
+  at a reset edge. Fix: 0.1 ns largest step and 0.6 pF supply decoupling in the bench; 30 of 30 ran.
+- **No operating point at ss.** Gates of bootstrapped switches that are on at t = 0 float at DC.
+  Fix: `.option rshunt=1e12` in the bench (a held gate droops about 2 uV/us).
+
+## Tester weight procedure and recombination adder
+
+- **ABC stalled on the adder.** `w - floor(g w / 2^16)` in one combinational cone kept yosys-abc
+  busy over 10 minutes. Fix: a register between the multiply and the accumulate; synthesis 3 s.
+- **Icarus 13 quirks in the benches.** "\r" in a string literal compared as "r"; `string'(line[i])`
+  crashed vvp; `$isunknown({a,b})` returned 1 for known bits. Fixes: compare bytes with 8'd13, go
+  through a byte variable, one `$isunknown` per output.
+- **Tcl expr turned "+1" into 1** in generated records. Fix: a lookup; the parser accepts only -1,
+  0, +1 and -.
