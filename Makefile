@@ -62,7 +62,10 @@ test: unit signoff
 
 signoff: logic
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	  n=$$(basename $$c .toml); start=$$(date +%s); echo "== signoff run $$c"; \
+	  signoff run $$c; rc=$$?; \
+	  python3 benches/wall_times.py build/signoff/$$n || true; \
+	  echo "signoff run $$c: $$(( $$(date +%s) - start )) s"; [ $$rc -eq 0 ] || exit $$rc; done
 	@echo "== signoff/pending (open items, printed by every run)"; cat signoff/pending
 
 pending:

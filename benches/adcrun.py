@@ -7,6 +7,7 @@ run whose conversions started elsewhere, so that held inputs and ripple phases l
 """
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -15,7 +16,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import convfig as cf  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
-READY_CYCLES = 40          # sequencer power-up wait (rtl/sequencer.sv parameter), see the README
+READY_CYCLES = 60          # the sequencer's power-up wait: rtl/sequencer.sv's READY_CYCLES (checked)
 PERIOD_NS = 100.0
 T_RST_NS = 1220.0          # reset released (supply ramp 0 -> VDD over 0..1000 ns)
 T_FALL0_NS = 100.5         # bench clock: falling edges at 100.5 + k*100 ns, rising at 50.5 + k*100
@@ -82,9 +83,9 @@ DECK = """* convert deck {name}: whole converter on transistors, corner {corner}
 .include {header}
 .include {netlist}
 .include {root}/cells/cyclic_adc.sp
-* trtol back to 7: ngspice lowers it to 1 when XSPICE bridges are present, which doubles the
-* Newton iterations of the transistor part for no accuracy these decks need; gear integration
-* rides through a metastable comparator where the trapezoidal rule stopped (timestep too small)
+* gear integration (the trapezoidal rule rang on the stiff cap_cmim series nodes); trtol back to 7
+* (ngspice lowers it to 1 when XSPICE bridges are present, which doubles the Newton iterations of
+* the transistor part for no accuracy these decks need)
 .option method=gear reltol=1e-3 xtrtol=7
 
 * supply: ramp to VDD in 1 us, then VDD plus the ripple source (0 V unless the deck adds a
@@ -110,6 +111,12 @@ vrst rstn 0 pwl(0 0 {trst}n 0 {trst1}n {vdd})
 
 xadc vdd 0 vinp vinn refp refn clk trk sel msel nfrc fh_n fm_n dh dm cyclic_adc
 
+* time grid (a source on its own node, joined to nothing of the circuit): breakpoints every
+* 0.25 ns for 5 ns after each clock edge, where the phase edges, the boosted gates and the strobes
+* switch. Without it Newton stopped there with "timestep too small" (doc/design-notes.md).
+vgrid grid 0 pwl(0n 0 0.25n 0.001 0.5n 0 0.75n 0.001 1n 0 1.25n 0.001 1.5n 0 1.75n 0.001 2n 0 2.25n 0.001 2.5n 0 2.75n 0.001 3n 0 3.25n 0.001 3.5n 0 3.75n 0.001 4n 0 4.25n 0.001 4.5n 0 4.75n 0.001 5n 0 50n 0.001 50.25n 0 50.5n 0.001 50.75n 0 51n 0.001 51.25n 0 51.5n 0.001 51.75n 0 52n 0.001 52.25n 0 52.5n 0.001 52.75n 0 53n 0.001 53.25n 0 53.5n 0.001 53.75n 0 54n 0.001 54.25n 0 54.5n 0.001 54.75n 0 55n 0.001 100n 0) r=0
+rgrid grid 0 1meg
+
 * the sequencer and the tester, in Icarus through d_cosim; bridges at the corner's VDD
 abr_in [clk rstn dh dm] [d_clk d_rstn d_dh d_dm] bridge_in
 .model bridge_in adc_bridge in_low={vhalf} in_high={vhalf} rise_delay=1p fall_delay=1p
@@ -134,7 +141,13 @@ echo "deck_vref_v $&vrefp"
 
 
 def build_tester(rundir):
-    """The sequencer inside the tester, built from source for this run."""
+    """The sequencer inside the tester, built from source for this run, with the product's
+    power-up wait (the schedule here must use the same count)."""
+    rtl = (ROOT / "rtl/sequencer.sv").read_text()
+    m = re.search(r"parameter\s+int\s+unsigned\s+READY_CYCLES\s*=\s*(\d+)", rtl)
+    if not m or int(m.group(1)) != READY_CYCLES:
+        sys.exit("adcrun: READY_CYCLES here (%d) differs from rtl/sequencer.sv (%s)"
+                 % (READY_CYCLES, m.group(1) if m else "not found"))
     vvp = pathlib.Path(rundir) / "tester.vvp"
     subprocess.run(["iverilog", "-g2012", "-Ptester_top.READY_CYCLES=%d" % READY_CYCLES,
                     "-o", str(vvp), str(ROOT / "benches/tester_top.sv"),

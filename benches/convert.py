@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """convert: the whole converter on transistors converts held inputs (signoff command bench).
 
-Runs once per corner in $SIGNOFF_DIR. It builds the sequencer's Icarus image, writes four
+Runs once per corner in $SIGNOFF_DIR. It builds the sequencer's Icarus image, writes three
 ngspice decks that each start from a supply ramp, wait for `ready`, convert once as a dummy
 conversion and then run their part of the work:
-    tpa   the test mode, pair A taking the forced first decision (held input +Vref/4 + 13 mV)
-    tpb   the same with pair B taking it
-    cv1..cv4  held inputs in1..in8, two a deck, back to back at 500 kS/s
+    tp    the test mode on one held input (+Vref/4 + 13 mV): a test pair with pair A taking the
+          forced first decision, then one with pair B taking it
+    cv1, cv2  held inputs in1..in4 and in5..in8, back to back at 500 kS/s
 and runs them in parallel, one ngspice thread each. The sequencer runs inside ngspice through
 d_cosim (benches/tester_top.sv around rtl/sequencer.sv), and records every conversion's raw
 decisions. Then the tester's weight procedure (tester/weight.tcl) turns the test records into
@@ -15,7 +15,7 @@ benches/recombine_tb.sv) turns the normal records into codes with that W, and th
 printed (benches/convfig.py):
     code_error_lsb   worst |code - ideal code| of the eight held inputs
     fit_error_lsb    worst distance of a code from the straight line fitted through the eight
-    idd_ua           average VDD current while converting back to back (decks cv1..cv4, worst)
+    idd_ua           average VDD current while converting back to back (decks cv1 and cv2, worst)
     gain_error_pct, offset_error_lsb, vref_pins_mv (REFP - REFN at the cell's pins)
 All figures are schematic (transistor-level cells with estimated wire loads; noiseless transient).
 Any failed simulation, a schedule that differs from the plan, or a missing record exits non-zero.
@@ -40,16 +40,11 @@ def main():
 
     tmv = inputs["tmp"]
     decks = {
-        "tpa": [("cv", "dummy", tmv, None), ("tp", "tmA", tmv, "A +")],
-        "tpb": [("cv", "dummy", tmv, None), ("tp", "tmB", tmv, "B +")],
+        "tp": [("cv", "dummy", tmv, None), ("tp", "tm", tmv, "A +"), ("tp", "tm", tmv, "B +")],
         "cv1": [("cv", "dummy", inputs["in1"], None)] +
-               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (1, 2)],
-        "cv2": [("cv", "dummy", inputs["in3"], None)] +
-               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (3, 4)],
-        "cv3": [("cv", "dummy", inputs["in5"], None)] +
-               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (5, 6)],
-        "cv4": [("cv", "dummy", inputs["in7"], None)] +
-               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (7, 8)],
+               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (1, 2, 3, 4)],
+        "cv2": [("cv", "dummy", inputs["in5"], None)] +
+               [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (5, 6, 7, 8)],
     }
     procs = {name: ar.start_deck(rundir, name, prog, vvp) for name, prog in decks.items()}
     ar.wait_decks(rundir, procs, "convert")

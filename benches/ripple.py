@@ -2,17 +2,17 @@
 """ripple: supply ripple against a mid-scale code (signoff command bench, design-review R6).
 
 Runs once per corner and fixed-seed mismatch sample in $SIGNOFF_DIR (a mismatch-free netlist is
-symmetric and would see the ripple only as common mode). Two whole-converter decks (benches/
-adcrun.py), each from a supply ramp, `ready` and a dummy conversion, convert an input held in the
+symmetric and would see the ripple only as common mode). One whole-converter deck (benches/
+adcrun.py), from a supply ramp, `ready` and a dummy conversion, converts an input held in the
 middle of code 512 (vin = +0.488 mV, half an LSB from each edge): first with a clean supply, then
-three times each with a 30 mVpp, 3 MHz square wave with 2 ns edges added to VDD. The ripple locks
+six times with a 30 mVpp, 3 MHz square wave with 2 ns edges added to VDD. The ripple locks
 to the 2 us conversion (six ripple periods), and a whole clock period moves it by 33.3 ns, so the
 six rippled conversions take six delays across that 33.3 ns alignment period (0, 5.6, ... 27.8 ns
 after the conversion's first rising clock edge); the ripple of each conversion starts in the
 capture phase before it, after the previous conversion's last strobe.
 Codes come from the raw decisions with the nominal weights g_A = g_B = 0.5 (a shift between two
 conversions of one input does not depend on the weight at mid-scale). Figures:
-    shift_lsb     largest |rippled code - clean code| of the deck's six delays (floored codes)
+    shift_lsb     largest |rippled code - clean code| over the six delays (floored codes)
     x_shift_lsb   the same shift unfloored: 512 |x_rippled - x_clean|, largest
 Schematic, noiseless transient.
 """
@@ -61,7 +61,7 @@ def main():
     rundir = pathlib.Path(ar.env("SIGNOFF_DIR"))
     vvp = ar.build_tester(rundir)
     decks = {}
-    for name, dls in (("ra", DELAYS_NS[:3]), ("rb", DELAYS_NS[3:])):
+    for name, dls in (("rip", DELAYS_NS),):
         prog = [("cv", "dummy", VIN_MID, None), ("cv", "clean", VIN_MID, None)]
         prog += [("cv", "d%.1f" % d, VIN_MID, None) for d in dls]
         _t_ready, starts, _tstop = ar.schedule(prog)

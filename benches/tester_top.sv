@@ -10,7 +10,7 @@
 //                                     tp LABEL PAIR SIDE     a test pair: PAIR A or B takes the
 //                                                            forced D1; SIDE + (near +Vref/4) or -
 //   tester.rec   records:  <cv|tm> LABEL PAIR FORCE c1 .. cN
-//   tester.log   "ready T", "start LABEL MODE PAIR FORCE T" per conversion, "done T" (T in ns)
+//   tester.log   "ready T", "start LABEL MODE PAIR T" per conversion, "done T" (T in ns)
 // Ports: the analog side's bridges fill the inputs, then the outputs, in declaration order.
 `timescale 1ns/1ps
 module tester_top #(
@@ -133,6 +133,7 @@ module tester_top #(
         end
         $fdisplay(flog, "start %s %s %s %.3f", qlabel[qlabel.size() - 1],
                   u_seq.conv_tm ? "tm" : "cv", u_seq.conv_p ? "B" : "A", $realtime);
+        $fflush(flog);
       end
       if (!done_logged && ntok > 0 && k >= ntok && qlabel.size() == 0) begin
         $fdisplay(flog, "done %.3f", $realtime);
