@@ -5,12 +5,25 @@ are recorded here too (what was tried, the figure it gave, the run).
 
 ## Simulation set-up
 
-- **Whole-converter decks slow and stiff with the sequencer in d_cosim.** With XSPICE devices
-  present ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"); a
-  decision-bench deck took 13,084 Newton iterations for 1.2 us (68 s). `xtrtol=7` halved the
-  iterations but then the decks stopped with "timestep too small" near clock edges (decision bench
-  at 0.65, 2.20 and 4.35 us; convert deck at 0.90 us). Runs of `signoff sim ... decision` and
-  hand-run copies of the convert deck, 2026-12-20. Fix: see the entry below.
+- **Whole-converter decks slow with the sequencer in d_cosim.** With XSPICE devices present ngspice
+  lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices"); a decision-bench deck
+  took 13,084 Newton iterations for 1.2 us (68 s). Fix: `xtrtol=7` gives the transistor part its
+  usual trtol and halved the iterations (6,772); the bridges' accuracy does not depend on it.
+- **"Timestep too small" in the whole-converter decks.** Every convert and decision deck stopped
+  a few ns after a clock edge (convert deck: 0.90, 1.05, 1.25, 1.45, 1.65, 1.95, 2.05 us in
+  different runs; "trouble with node vdd", or "refp" once the supply was made ideal), under the
+  trapezoidal rule and gear, with trtol 1 or 7, reltol 1e-3. Tried, each on a hand-run copy of the
+  convert deck (2026-12-20), all still stopping: itl4 = 60; rshunt = 1e12; cshunt; a 10 pF supply
+  decoupling capacitor; looser vntol/abstol/chgtol; gmin = 1e-10; backward Euler (maxord = 1);
+  ideal resistors in place of rppd; the boost circuits' n-wells on vdd; 50 ps bridge delays;
+  removing the sequencer (fixed levels) also stopped, so d_cosim is not the cause. Leaving out
+  mdac_core let the deck run; leaving out the comparators or the decision block did not. With the
+  largest step cut to 0.25 ns everywhere the deck ran (103 s per simulated us, too slow for CI).
+  Cause, as far as these runs show: a Newton step taken too long into the instant where the gap
+  ends and the boosted switches of mdac_core close together. Fix: a time-grid source on its own
+  node with breakpoints every 0.25 ns for 5 ns after each clock edge (a PWL repeated every 100 ns);
+  the steps stay short only there. The convert deck then ran through (3.2 us in 283 s, gear,
+  xtrtol = 7), as did the decision bench.
 - **Command benches see only their `cell`.** The convert bench with `cell = "mdac_core"` got a
   netlist with mdac_core and its children only ("unknown subckt ... refladder"). Fix: the
   whole-converter benches list every leaf block in `cell`.
@@ -74,3 +87,31 @@ are recorded here too (what was tried, the figure it gave, the run).
   through a byte variable, one `$isunknown` per output.
 - **Tcl expr turned "+1" into 1** in generated records. Fix: a lookup; the parser accepts only -1,
   0, +1 and -.
+
+## Converter integration (cells/clockgen.sp, cells/decision.sp, cells/cyclic_adc.sp, rtl/)
+
+- **Departure: the tracking-phase "reset" of the idle pair.** The plan discharges pair B and flips
+  it around the op-amp during tracking (R9). Here the pair that does not track holds its last
+  residue around the op-amp at unity gain (top plates on the summing node, Cs and Cf bottoms on
+  the outputs): the op-amp is never open-loop, its output stays within the residue swing, and the
+  first amplification starts like a mid-conversion one. Both pairs are symmetric so that either
+  can take the forced first decision of the test mode. Chosen because a discharged pair, sampled
+  from the outputs, left the summing node at -0.17 V in the MDAC block benches.
+- **Departure: the capture phase.** Phase 20 (and 31 of a test conversion) already puts the pairs
+  in the tracking configuration of the next conversion; the input is thus tracked for 11 phases.
+- **clockgen latches.** The sequencer's levels change on the falling clock edge for the phase to
+  come; two kit gate latches (sg13g2_dlhq_1), transparent while the clock is high, pass them at the
+  rising edge, so the switch edges depend on the clock and gates only, never on the logic's delay.
+- **Comparator input select.** The sequencer moves the comparators' inputs from VIN to the op-amp
+  in the middle of phase 11, so VIN is held through the D1 strobe at the end of phase 10 (R10).
+- **Power-up wait.** READY_CYCLES = 60 (6 us): twice the bias start-up at ss on the slow ramp
+  (0.9 us, startup bench) plus about 20 CMFB refreshes from an arbitrary start (2 us, MDAC block
+  benches).
+- **Decision bench.** At 0 and +-20 uV from the nominal threshold every strobe of the high
+  comparator decided +1 (its trip point in this bench sits a few mV below the threshold, unlike
+  the offset bench's +0.28 mV), so the bench exercised nothing near the trip. Fix: the overdrive
+  ramps from -10 to +10 mV over the three conversions (run of `signoff sim ... decision --corner
+  tt`, 2026-12-20: 27 decisions checked, 9 zeros, 0 mismatches). No strobe of that run was left
+  undecided: a strobe exactly at the trip point is not aimed at.
+- **Tester log flushed late.** tester.log showed only "ready" while the convert decks ran: the
+  start lines sat in Icarus's buffer. Fix: flush after each line.
