@@ -131,8 +131,9 @@ save i(vsup) v(refp) v(refn) v(ready)
 tran 1n {tstop}n
 let iavg = 0
 let vrefp = 0
+let vrpins = v(refp) - v(refn)
 meas tran iavg avg i(vsup) from={m0}n to={m1}n
-meas tran vrefp avg v(refp,refn) from={m0}n to={m1}n
+meas tran vrefp avg vrpins from={m0}n to={m1}n
 echo "deck_idd_ua $&iavg"
 echo "deck_vref_v $&vrefp"
 .endc
