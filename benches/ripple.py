@@ -34,7 +34,8 @@ DELAYS_NS = [k * (100.0 / 3.0) / 6 for k in range(6)]
 
 def ripple_pwl(windows):
     """PWL of the ripple source: for each (t0, t1, delay) window a square wave of +-AMP_V with
-    EDGE_NS edges, high for the first half period after t0 + delay; 0 V elsewhere."""
+    EDGE_NS edges, high for the first half period after t0 + delay; 0 V outside the windows. A
+    window that starts where the previous one ended takes its new phase within 0.5 ns."""
     half = PERIOD_RIP_NS / 2
 
     def level(t, t_ref):
@@ -43,13 +44,21 @@ def ripple_pwl(windows):
     pts = [(0.0, 0.0)]
     for t0, t1, dly in windows:
         ref = t0 + dly
-        pts += [(t0 - 1.0, 0.0), (t0, level(t0, ref))]
+        if pts[-1][0] >= t0 - 1.0:          # abuts the previous window
+            t0 = pts[-1][0] + 0.5
+            pts.append((t0, level(t0, ref)))
+        else:
+            pts += [(t0 - 1.0, 0.0), (t0, level(t0, ref))]
         n = math.floor((t0 - ref) / half) + 1
         while ref + n * half < t1:
             e = ref + n * half
-            pts += [(e, level(e - 0.5 * half, ref)), (e + EDGE_NS, level(e + 0.5 * half, ref))]
+            if e > t0:
+                pts += [(e, level(e - 0.5 * half, ref)),
+                        (e + EDGE_NS, level(e + 0.5 * half, ref))]
             n += 1
-        pts += [(t1, pts[-1][1]), (t1 + 1.0, 0.0)]
+        if t1 > pts[-1][0]:
+            pts.append((t1, pts[-1][1]))
+    pts.append((pts[-1][0] + 1.0, 0.0))
     for (ta, _), (tb, _) in zip(pts, pts[1:]):
         if tb <= ta:
             raise ValueError("ripple PWL times must rise: %g after %g" % (tb, ta))

@@ -129,6 +129,8 @@ module sequencer #(
   logic [5:0] k_next;                  // residue index amplified in the next phase
   assign nxt_last = nxt_tm ? phase_t'(NTRK + NA_TM + 1) : phase_t'(NTRK + NA_CV + 1);
   assign k_next   = nxt - 6'(NTRK);
+  logic   k_odd;                       // residue index of the next phase is odd
+  assign k_odd    = k_next[0];
   always_comb begin
     if (nxt == 6'd0 || nxt <= phase_t'(NTRK) || nxt == nxt_last) begin
       nxt_trk = 1'b1;
@@ -136,7 +138,7 @@ module sequencer #(
     end else begin
       nxt_trk = 1'b0;
       // residue k amplified by the first pair for odd k, the other pair for even k
-      nxt_sel = k_next[0] ? ~nxt_p : nxt_p;
+      nxt_sel = k_odd ? ~nxt_p : nxt_p;
     end
   end
 

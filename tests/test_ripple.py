@@ -35,5 +35,17 @@ class RipplePwl(unittest.TestCase):
         self.assertAlmostEqual(rb[0] - ra[0], 16.7, places=3)
 
 
+    def test_abutting_windows(self):
+        # the bench's windows abut: the second takes its own phase without a gap or a time step
+        # that goes back
+        pts = parse(ripple.ripple_pwl([(1000.0, 3000.0, 0.0), (3000.0, 5000.0, 16.7)]))
+        times = [t for t, _v in pts]
+        self.assertEqual(times, sorted(times))
+        self.assertEqual(len(times), len(set(times)))
+        rises = [t for (t, v), (_t, v0) in zip(pts[1:], pts) if v == 0.015 and v0 == -0.015]
+        late = [t for t in rises if t > 3100]
+        self.assertAlmostEqual((late[0] - 3000.0 - 16.7) % (1000.0 / 3.0), 2.0, places=3)
+
+
 if __name__ == "__main__":
     unittest.main()
