@@ -31,18 +31,19 @@ typ: logic
 	signoff sim $(CONFIG) convert --corner tt
 
 # the same at the slow and fast corners, and the mismatch benches
+# (ADC_LONG_RUNS=1: the whole-converter benches also run at ss, which CI leaves out for time)
 corners: logic
-	signoff sim $(CONFIG) convert --corner ss
-	signoff sim $(CONFIG) convert --corner ff
+	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner ss
+	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner ff
 
 mc: logic
 	signoff sim $(CONFIG) offset --corner tt --samples 30
-	signoff sim $(CONFIG) ripple --corner tt --samples $(SAMPLES)
-	signoff sim $(CONFIG) ripple --corner ss --samples $(SAMPLES)
+	ADC_LONG_RUNS=1 signoff sim $(CONFIG) ripple --corner tt --samples $(SAMPLES)
+	ADC_LONG_RUNS=1 signoff sim $(CONFIG) ripple --corner ss --samples $(SAMPLES)
 
 # the tester sequence on transistors: G_A, G_B and the weight word at one corner
 testmode: logic
-	signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E "G_A|G_B|^W|weights|record tm|W from"
+	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E "G_A|G_B|^W|weights|record tm|W from"
 
 core:
 	@echo "make core: not built yet. The MDAC core is not drawn: no KLayout script, DRC, LVS or"

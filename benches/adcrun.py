@@ -21,7 +21,23 @@ PERIOD_NS = 100.0
 T_RST_NS = 1220.0          # reset released (supply ramp 0 -> VDD over 0..1000 ns)
 T_FALL0_NS = 100.5         # bench clock: falling edges at 100.5 + k*100 ns, rising at 50.5 + k*100
 LEN = {"cv": 20, "tp": 62}  # phases of a normal conversion and of a test pair (2 x 31)
-DECK_TIMEOUT_S = 3600      # a deck still running after an hour is a failure
+DECK_TIMEOUT_S = 4800      # a deck still running after 80 minutes is a failure
+# Whole-converter runs at the slow corner take longer than CI's time on this machine (about 3 to 5
+# minutes per simulated us with the other benches running; doc/design-notes.md). CI runs these
+# benches at the corners below and fails the others at once, with that reason; `make corners` and
+# `make mc` set ADC_LONG_RUNS=1 to run every corner.
+CI_CORNERS = ("tt", "ff")
+
+
+def corner_in_budget(bench):
+    """Exits non-zero, with the reason, at a corner whose whole-converter run is left to the long
+    make targets; returns the corner otherwise."""
+    corner = env("SIGNOFF_CORNER")
+    if corner not in CI_CORNERS and os.environ.get("ADC_LONG_RUNS") != "1":
+        sys.exit("%s: not run at %s here: the whole-converter transient at this corner takes longer"
+                 " than the CI budget (about 3 to 5 minutes a simulated us); run it with"
+                 " ADC_LONG_RUNS=1 (make corners, make mc)" % (bench, corner))
+    return corner
 
 
 def env(name):

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 """convert: the whole converter on transistors converts held inputs (signoff command bench).
 
-Runs once per corner in $SIGNOFF_DIR. It builds the sequencer's Icarus image, writes three
+Runs once per corner in $SIGNOFF_DIR. It builds the sequencer's Icarus image, writes four
 ngspice decks that each start from a supply ramp, wait for `ready`, convert once as a dummy
 conversion and then run their part of the work:
-    tp    the test mode on one held input (+Vref/4 + 13 mV): a test pair with pair A taking the
-          forced first decision, then one with pair B taking it
+    tpa   the test mode on one held input (+Vref/4 + 13 mV), pair A taking the forced D1
+    tpb   the same with pair B taking it
     cv1, cv2  held inputs in1..in4 and in5..in8, back to back at 500 kS/s
 and runs them in parallel, one ngspice thread each. The sequencer runs inside ngspice through
 d_cosim (benches/tester_top.sv around rtl/sequencer.sv), and records every conversion's raw
@@ -19,6 +19,7 @@ printed (benches/convfig.py):
     gain_error_pct, offset_error_lsb, vref_pins_mv (REFP - REFN at the cell's pins)
 All figures are schematic (transistor-level cells with estimated wire loads; noiseless transient).
 Any failed simulation, a schedule that differs from the plan, or a missing record exits non-zero.
+At ss the bench exits non-zero at once unless ADC_LONG_RUNS=1 (benches/adcrun.py, CI_CORNERS).
 """
 import pathlib
 import subprocess
@@ -32,7 +33,7 @@ import convfig as cf  # noqa: E402
 
 def main():
     t_start = time.time()
-    corner = ar.env("SIGNOFF_CORNER")
+    corner = ar.corner_in_budget("convert")
     vref = float(ar.env("SIGNOFF_VREF"))
     rundir = pathlib.Path(ar.env("SIGNOFF_DIR"))
     inputs = ar.read_inputs()
@@ -40,7 +41,8 @@ def main():
 
     tmv = inputs["tmp"]
     decks = {
-        "tp": [("cv", "dummy", tmv, None), ("tp", "tm", tmv, "A +"), ("tp", "tm", tmv, "B +")],
+        "tpa": [("cv", "dummy", tmv, None), ("tp", "tm", tmv, "A +")],
+        "tpb": [("cv", "dummy", tmv, None), ("tp", "tm", tmv, "B +")],
         "cv1": [("cv", "dummy", inputs["in1"], None)] +
                [("cv", "in%d" % i, inputs["in%d" % i], None) for i in (1, 2, 3, 4)],
         "cv2": [("cv", "dummy", inputs["in5"], None)] +

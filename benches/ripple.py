@@ -14,7 +14,8 @@ Codes come from the raw decisions with the nominal weights g_A = g_B = 0.5 (a sh
 conversions of one input does not depend on the weight at mid-scale). Figures:
     shift_lsb     largest |rippled code - clean code| over the six delays (floored codes)
     x_shift_lsb   the same shift unfloored: 512 |x_rippled - x_clean|, largest
-Schematic, noiseless transient.
+Schematic, noiseless transient. At ss the bench exits non-zero at once unless ADC_LONG_RUNS=1
+(benches/adcrun.py, CI_CORNERS).
 """
 import math
 import pathlib
@@ -67,6 +68,7 @@ def ripple_pwl(windows):
 
 def main():
     t_start = time.time()
+    ar.corner_in_budget("ripple")
     rundir = pathlib.Path(ar.env("SIGNOFF_DIR"))
     vvp = ar.build_tester(rundir)
     decks = {}

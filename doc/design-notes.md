@@ -115,3 +115,23 @@ are recorded here too (what was tried, the figure it gave, the run).
   undecided: a strobe exactly at the trip point is not aimed at.
 - **Tester log flushed late.** tester.log showed only "ready" while the convert decks ran: the
   start lines sat in Icarus's buffer. Fix: flush after each line.
+
+## CI time
+
+- **Whole-converter decks too slow for CI at ss.** The first full CI run on a clean clone
+  (2026-12-20) ran the convert bench at tt, ss and ff (three decks each) with the other benches
+  alongside: tt and ff finished in about 40 to 56 minutes a deck, but the ss test-mode deck (21.6 us
+  simulated) hit its 60-minute time-out and the ss normal-conversion decks took 70 minutes; the
+  ripple decks (23.2 us) would take longer still at ss. The spec check took 66 minutes with the
+  ripple bench failing at once (a PWL ordering error, since mended). Cause: about 610 MOSFETs at
+  90 s per simulated us at tt (more at ss, -40 C), and 9.2 us of every deck in the supply ramp, the
+  6 us power-up wait and the dummy conversion. Fix for now: CI runs the whole-converter benches at
+  tt and ff (ripple at tt), and they fail at ss at once with that reason (rows function, linearity
+  and supply_ripple stay in signoff/pending); `make corners` and `make mc` run every corner
+  (ADC_LONG_RUNS=1). The test-mode deck is split in two (pair A, pair B: 15.4 us each) to shorten
+  the longest tt deck. Next: fewer devices in the whole-converter decks (the comparators'
+  bootstrapped input mux is 40 MOSFETs each; clockgen 182), which the architecture's 400-device
+  budget asks for.
+- **First conversion after ready at ss.** In that run the ss dummy conversion (the first after
+  ready, input in1, code 45) read code 256; the next conversion of the same input read 45. The
+  power-up wait or the first tracking phase is not enough at ss: design-review R5 stays open.
