@@ -60,7 +60,7 @@ signoff/cyclic_adc.toml ripple --corner tt,ss --samples 3`, 2026-12-20.
 | bias_on: Iref at the end (>= 1 uA) | 10.33 uA | 6.48 uA | 16.33 uA | met |
 | comparator_offset_pos: 3 sigma, 30 samples, tt (<= 60 mV) | 31.6 mV (mean -3.1 mV) | - | - | met |
 | comparator_offset_neg: 3 sigma, 30 samples, tt (<= 60 mV) | 33.5 mV (mean +1.75 mV) | - | - | met |
-| supply_ripple: worst code move, 3 mismatch samples, 6 ripple delays (<= 1 LSB) | RIPPLE-TT | RIPPLE-SS | - | RIPPLE-STATUS |
+| supply_ripple: worst code move, 3 mismatch samples, 6 ripple delays (<= 1 LSB) | 0 LSB (x from the decisions: 0.000 LSB) | not run in CI | - | open at ss |
 | model_agreement, model_sndr, model_sndr_750k (stretch) | - | - | - | open: the model is not built |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | - | - | - | open: the logic bench and the flow are not built |
 
