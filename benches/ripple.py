@@ -13,7 +13,8 @@ capture phase before it, after the previous conversion's last strobe.
 Codes come from the raw decisions with the nominal weights g_A = g_B = 0.5 (a shift between two
 conversions of one input does not depend on the weight at mid-scale). Figures:
     shift_lsb     largest |rippled code - clean code| over the six delays (floored codes)
-    x_shift_lsb   the same shift unfloored: 512 |x_rippled - x_clean|, largest
+    x_shift_lsb   the same shift before the floor: 512 |x_rippled - x_clean|, largest (x comes
+                  from the ten decisions, so it moves in steps of 0.5 LSB at the finest)
 Schematic, noiseless transient. At ss the bench exits non-zero at once unless ADC_LONG_RUNS=1
 (benches/adcrun.py, CI_CORNERS).
 """
