@@ -43,7 +43,7 @@ recombination adder, so op-amp gain and capacitor-ratio errors calibrate out. On
 
 All figures are **schematic** (transistor-level cells with junction areas and estimated wire
 loads, ngspice, noiseless transient). None is extracted yet (the core is not drawn) and none comes
-from the model (not built yet). Run: the `signoff run signoff/cyclic_adc.toml` of `.ci/run` on a
+from the model (not built yet). Run: the first full `signoff run signoff/cyclic_adc.toml` of `.ci/run` on a
 clean clone, 2026-12-20, unless a row names another; ripple from `signoff sim
 signoff/cyclic_adc.toml ripple --corner tt,ss --samples 3`, 2026-12-20.
 
