@@ -17,6 +17,6 @@ Figures are schematic (transistor-level cells with estimated wire loads) unless 
 | R9 open-loop reset | The pair that does not track holds its last residue around the op-amp at unity gain (top plates on the summing node, Cs and Cf bottoms on the outputs) through the tracking phases, so the op-amp is never open-loop; it replaces the plan's "discharged" pair (see doc/design-notes.md) | `convert`: the first amplification after tracking settles as the later ones (codes of the eight inputs); the mismatch-seed run named by the review is not built yet | Convert, CI run of 2026-12-20 (`signoff run signoff/cyclic_adc.toml` in `.ci/run`, clean clone): all eight held inputs exact at tt (the first amplification of each conversion follows a tracking-phase hold). The mismatch-seed comparison of the first and a mid-conversion amplification is not built yet. |
 | R10 undecided comparator shows its old bit | StrongARM without an SR latch (q = qb = 0 in reset); decision captures each bit once in a gate latch open from the strobe to the DAC close, from valid only; the latched value drives the DAC and is what the sequencer records; the comparator mux holds VIN through the D1 strobe (msel changes in the middle of phase 11) | `decision` bench: both comparators at zero and +-20 uV overdrive, recorded decision against the DAC select used, row decision_capture | Decision bench, CI run of 2026-12-20 (`signoff run signoff/cyclic_adc.toml` in `.ci/run`, clean clone): 27 decisions checked at each of tt, ss, ff, 0 mismatches (zero decisions 9, 14, 8); no strobe was left undecided in these runs. |
 | R11 weight-procedure traps | tester/weight.tcl divides each equation by (1 - g) (no g = 1 root), searches G in [1.9, 2.1], fails with its own message on each bad input | tests/weight.test cases for each failing input | tests/weight.test: each failing input fails with its own message (GARBLED, COMPARATOR, LENGTH, FORCE, SATURATED, DUPLICATE, ORDER, PAIR, DISAGREE, IMPLAUSIBLE, NOSOLUTION, MISSING): passed. Listed miss weight-9.1: records whose pair letters are all swapped read as a device with the pairs the other way round and return swapped weights; not detectable from the records. |
-| R12 no CI time budget | convert split into parallel decks; offset by successive approximation; the planted fault aims at the short loop bench; benches print their wall times | `.ci/run` output | Not met: the first full CI run on a clean clone (2026-12-20) took 77 minutes for `signoff run` (convert 52 min at tt, 42 at ff, the ss test-mode deck stopped by its 60-minute time-out), against the 30-minute aim. CI now runs the whole-converter benches at tt and ff only (ripple at tt); each bench run prints its wall time (benches/wall_times.py after `signoff run`). Next: fewer devices in the whole-converter decks. |
+| R12 no CI time budget | convert split into parallel decks; offset by successive approximation; the planted fault aims at the short loop bench; benches print their wall times | `.ci/run` output | Not met: the first full CI run on a clean clone (2026-12-20) took 77 minutes for `signoff run` (convert 52 min at tt, 42 at ff, the ss test-mode deck stopped by its 60-minute time-out), against the 30-minute aim. CI now runs the whole-converter benches at tt and ff only (ripple at tt); each bench run prints its wall time (benches/wall_times.py after `signoff run`). The CI run on a clean clone after that change (2026-12-20): `.ci/run` 59 minutes in all (spec check 49 min, planted fault 10 min), verdict SIGNOFF OPEN, still about twice the aim. Next: fewer devices in the whole-converter decks. |
 | R13 budget arithmetic | budgets corrected in the architecture | `loop` prints unity-gain frequency, gain and integrated noise | Loop bench, CI run of 2026-12-20 (`signoff run signoff/cyclic_adc.toml` in `.ci/run`, clean clone): op-amp unity gain 69.5 MHz (tt) and 50.9 MHz (ss) against the 70 MHz budget; loop crossover 31.4 / 23.8 MHz (budget 30); loop gain 55.9 dB at full swing (budget 60); output-referred .noise over 2, 236 / 199 uV (budget 130 uV for the op-amp alone; the figure includes switches and bias). Budget misses are written here; none is a locked row. |
 | R14 recombination timing | recombine is MSB first, one multiply per decision, registered between multiply and accumulate | tests/recombine_check.sv (random decisions and weights against the formula); the flow's slack rows are pending (the flow is not built) | tests/recombine_check.sv: 4412 passed, 0 failed (known answers, reset, 4000 random conversions, 400 back to back), `make unit`, 2026-12-20. The flow's slack rows are pending (the flow is not built). |
