@@ -50,7 +50,7 @@ are recorded here too (what was tried, the figure it gave, the run).
   0.0007 mV at tt.
 - **Switches near VCMI weak at ss, -40 C.** 2 um nmos gave 4.7 kohm (top plate) and 44.7 kohm
   (summing node). Fix: 8 um top plate, 6 um summing node, 8 um DAC nmos, 6 um DAC pmos: 0.92 to
-  1.1 kohm at ss (the summing-node switch stays 1.095 kohm, just over its 1 kohm budget: pending).
+  1.1 kohm at ss (the summing-node switch stays 1.094 kohm, just over its 1 kohm budget: pending).
 - **Stage-1 headroom.** Fold sinks and loads sat at Vdsat at ss (-2 mV margin). Fix: cascode bias
   stacks resized, wider loads, tail and reference diode; 5.8 mV margin at ss. At ff the pmos
   cascodes leave saturation by 72 to 101 mV at full swing (Vsg of the second stage is only 0.40 V
