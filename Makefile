@@ -8,10 +8,11 @@ CORNER     ?= tt
 SAMPLES    ?= 3
 IVERILOG   := iverilog -g2012
 export TMPDIR ?= /tmp
+export PDK_ROOT ?= /opt/pdk
 
 LOGIC_SRC  := rtl/sequencer.sv benches/tester_top.sv
 
-.PHONY: all logic typ corners mc testmode core model test unit signoff pending clean
+.PHONY: all logic layout typ corners mc testmode core model test unit signoff pending clean
 
 all: logic
 
@@ -45,10 +46,19 @@ mc: logic
 testmode: logic
 	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E "G_A|G_B|^W|weights|record tm|W from"
 
-core:
-	@echo "make core: not built yet. The MDAC core is not drawn: no KLayout script, DRC, LVS or"
-	@echo "extracted benches exist yet (signoff/pending lists the core)."
-	@exit 1
+# the drawn MDAC core: KLayout script, then DRC, LVS and the extracted settling row
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
+
+layout: build/layout/mdac_core.gds
+
+build/layout/mdac_core.gds: layout/mdac_core.py cells/mdac_core.sp cells/opamp.sp cells/bootswitch.sp
+	$(KLAYOUT) -r layout/mdac_core.py
+
+core: layout
+	signoff run signoff/mdac_core.toml
+
+doc/mdac_core_layout.png: layout/mdac_core.py cells/mdac_core.sp cells/opamp.sp cells/bootswitch.sp
+	$(KLAYOUT) -rd png=$@ -r layout/mdac_core.py
 
 model:
 	@echo "make model: not built yet. The real-number SystemVerilog model does not exist yet"
@@ -61,7 +71,7 @@ unit: logic
 
 test: unit signoff
 
-signoff: logic
+signoff: logic layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  n=$$(basename $$c .toml); start=$$(date +%s); echo "== signoff run $$c"; \
 	  signoff run $$c; rc=$$?; \

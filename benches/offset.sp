@@ -1,9 +1,9 @@
 offset: comparator trip points by successive approximation, decision time, supply current
 * Both comparators (hi: thp = thh, thn = thl; lo: thp = thl, thn = thh) on the refladder, REFP and
 * REFN through 50 ohm, each comparator's input through 5 kohm per side at a 0.6 V common mode,
-* sel = 1. Each comparator has its own input source, so one strobe tests both.
+* selv = 1. Each comparator has its own input source, so one strobe tests both.
 * Trip point: 12 steps of successive approximation over +-128 mV around the nominal threshold
-* (+-125 mV), each step one short transient: sel rises at 1 ns (the mux starts on the op-amp side,
+* (+-125 mV), each step one short transient: selv rises (and selo falls) at 1 ns (the mux starts on the op-amp side,
 * as in the converter), the strobe at 11 ns, q read at 13 ns. Resolution 256 mV / 2^12 = 0.06 mV.
 * A run is one mismatch sample; sources change with alter, which keeps the draw.
 * Figures:
@@ -41,14 +41,15 @@ rop   op0 outp 1k
 ron   op0 outn 1k
 * ---- controls: source -> kit buffer -> comparators; clock through 50 ohm with 1 ns edges ----
 vsel  sel0 0 pwl(0 0 1n 0 1.1n {vdd})
-xbsel sel sel0 vdd 0 sg13g2_buf_2
+xbsel selv sel0 vdd 0 sg13g2_buf_2
+xbselo selo selv vdd 0 sg13g2_inv_2
 * first rise at 10.5 ns (50 % at 11 ns); 10 MHz afterwards for the supply-current run
 vclk  clk0 0 pulse(0 {vdd} 10.5n 1n 1n 49n 100n)
 rclk  clk0 clk1 50
 xbclk clk clk1 vdd 0 sg13g2_buf_2
 * ---- the two comparators ----
-xhi vinph vinnh outp outn sel thh thl clk qh qbh vh vddc 0 comparator
-xlo vinpl vinnl outp outn sel thl thh clk ql qbl vl vddc 0 comparator
+xhi vinph vinnh outp outn selv selo thh thl clk qh qbh vh vddc 0 comparator
+xlo vinpl vinnl outp outn selv selo thl thh clk ql qbl vl vddc 0 comparator
 * ---- loads: each output drives one standard-cell input in the decision block ----
 xlqh  lqh  qh  vdd 0 sg13g2_inv_1
 xlqbh lqbh qbh vdd 0 sg13g2_inv_1

@@ -2,9 +2,10 @@
 * output buffers and a valid output. No SR latch: the decision is captured once, from valid, in the
 * decision block, so an undecided comparator shows q = qb = 0 rather than an old bit.
 *
-*   vinp vinn  converter input (selected while sel = 1)
-*   outp outn  op-amp outputs (selected while sel = 0)
-*   sel        mux select from a kit standard cell; its complement is made here by a kit inverter
+*   vinp vinn  converter input (selected while selv = 1)
+*   outp outn  op-amp outputs (selected while selo = 1)
+*   selv selo  mux selects from kit standard cells, VIN side and op-amp side; both low in the gap
+*              after each rising clock edge so that every boost capacitor recharges each period
 *   thp thn    threshold: q = 1 when (in_p - in_n) > (thp - thn); from the refladder taps
 *   clk        1 evaluates, 0 resets (q = qb = 0, valid = 0); driven by a kit standard cell
 *   q qb valid outputs, each from a kit cell, each driving standard-cell inputs
@@ -16,19 +17,20 @@
 * each one takes its own mismatch draw.
 *
 * Devices: 15 MOSFETs and 2 cap_cmim in the core and mux hold; 4 bootswitch instances (10 MOSFETs
-* + 1 cap_cmim each); kit cells inv_1 x 3 and or2_1 (12 MOSFETs): 67 MOSFETs and 6 cap_cmim.
+* + 1 cap_cmim each); kit cells inv_1 x 4 and or2_1 (14 MOSFETs): 69 MOSFETs and 6 cap_cmim.
 * Wire loads: every net of this cell stays inside the cell (a few um); the long nets (inputs, taps,
 * q/qb/valid to the decision block) take their loads at the top level.
 .include bootswitch.sp
 
-.subckt comparator vinp vinn outp outn sel thp thn clk q qb valid vdd vss
+.subckt comparator vinp vinn outp outn selv selo thp thn clk q qb valid vdd vss
 
 * ---- input mux: gp/gn are the StrongARM gates only, so a few kohm of R_on is plenty ----
-xselb selb sel vdd vss sg13g2_inv_1
-xswvp vinp gp sel selb vdd vss bootswitch
-xswvn vinn gn sel selb vdd vss bootswitch
-xswop outp gp selb sel vdd vss bootswitch
-xswon outn gn selb sel vdd vss bootswitch
+xselvb selvb selv vdd vss sg13g2_inv_1
+xselob selob selo vdd vss sg13g2_inv_1
+xswvp vinp gp selv selvb vdd vss bootswitch
+xswvn vinn gn selv selvb vdd vss bootswitch
+xswop outp gp selo selob vdd vss bootswitch
+xswon outn gn selo selob vdd vss bootswitch
 * hold capacitors on the StrongARM gates: the tail's turn-on pulls the pairs' common source down
 * by about 0.6 V and kicks the gates through Cgs (8 fF) common mode. Without them the gates (about
 * 25 fF) dropped 100-150 mV while the taps did not, and the input pair then integrated at a lower

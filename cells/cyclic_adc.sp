@@ -19,7 +19,7 @@ xbias ibn vdd vss bias
 xcg clk trk sel msel
 + ta sa ia ia_b oa oa_b fa fa_b ampa
 + tb sb ib ib_b ob ob_b fb fb_b ampb
-+ cstb capw mselo ck1 ck1b ck2 ck2b vdd vss clockgen
++ cstb capw selv selo ck1 ck1b ck2 ck2b vdd vss clockgen
 
 * decision capture and DAC selects
 xdec qh vh qlb vl capw nfrc fh_n fm_n ampa ampb dh dm
@@ -32,9 +32,9 @@ xmdac vinp vinn refp refn refn vcmo outp outn
 + tb sb ib ib_b ob ob_b fb fb_b upb1 upb1_b dnb1 dnb1_b upb2 upb2_b dnb2 dnb2_b
 + ck1 ck1b ck2 ck2b ibn vdd vss mdac_core
 
-* comparators at +Vref/4 (hi) and -Vref/4 (lo), inputs on VIN or the op-amp output by mselo
-xch vinp vinn outp outn mselo thh thl cstb qh qhb vh vdd vss comparator
-xcl vinp vinn outp outn mselo thl thh cstb ql qlb vl vdd vss comparator
+* comparators at +Vref/4 (hi) and -Vref/4 (lo), inputs on VIN (selv) or the op-amp output (selo)
+xch vinp vinn outp outn selv selo thh thl cstb qh qhb vh vdd vss comparator
+xcl vinp vinn outp outn selv selo thl thh cstb ql qlb vl vdd vss comparator
 
 * estimated wire loads of the nets that run between blocks (about 40 um of metal each, 0.1 fF/um
 * with its neighbours: 4 fF; a 1.6 um square of cap_cmim is about 4 fF)
@@ -43,5 +43,6 @@ xwo2 outn vss cap_cmim w=1.6u l=1.6u
 xwi1 vinp vss cap_cmim w=1.6u l=1.6u
 xwi2 vinn vss cap_cmim w=1.6u l=1.6u
 xwc1 cstb vss cap_cmim w=1.6u l=1.6u
-xwc2 mselo vss cap_cmim w=1.6u l=1.6u
+xwc2 selv vss cap_cmim w=1.6u l=1.6u
+xwc3 selo vss cap_cmim w=1.6u l=1.6u
 .ends cyclic_adc

@@ -3,8 +3,8 @@
 //
 // Timing. One phase is one period of the 10 MHz clock. The sequencer acts on the falling clock
 // edge, in the middle of a phase: there it reads the decision captured at the start of the phase,
-// and sets the levels (trk, sel) of the NEXT phase. clockgen latches those levels while the clock
-// is high, so they take effect at the next rising edge, which is the phase boundary; clockgen makes
+// and works out the levels (trk, sel) of the NEXT phase. Two output registers on the rising edge,
+// which is the phase boundary, drive them; they change inside clockgen's gap, and clockgen makes
 // every switch edge from that rising edge. The comparator input select (msel) and the forced
 // decision (nfrc, fh_n, fm_n) act directly, half a period after they change.
 //
@@ -40,8 +40,8 @@ module sequencer #(
   input  logic d_h,        // captured decision: input above +Vref/4
   input  logic d_m,        // captured decision: input below -Vref/4
   output logic ready,
-  output logic trk,        // next phase tracks
-  output logic sel,        // next phase: 1 = pair A is around the op-amp, 0 = pair B
+  output logic trk,        // this phase tracks (changes at the rising edge)
+  output logic sel,        // this phase: 1 = pair A is around the op-amp, 0 = pair B
   output logic msel,       // comparator inputs on VIN (1) or on the op-amp output (0)
   output logic nfrc,       // 0: the decision captured at the next phase boundary is forced
   output logic fh_n,       // forced decision is +1 (active low)
@@ -148,6 +148,19 @@ module sequencer #(
   assign force_now = nxt_tm && (nxt == 6'(NTRK + 1));
   assign fv_up     = nxt_second;
 
+  logic trk_next, sel_next;           // levels of the next phase
+
+  // Levels at the phase boundary: these registers take the place of latches in clockgen.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trk <= 1'b1;
+      sel <= 1'b0;
+    end else begin
+      trk <= trk_next;
+      sel <= sel_next;
+    end
+  end
+
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wait_cnt    <= '0;
@@ -158,8 +171,8 @@ module sequencer #(
       pair_side   <= 1'b0;
       pair_second <= 1'b0;
       pair_open   <= 1'b0;
-      trk         <= 1'b1;
-      sel         <= 1'b0;
+      trk_next    <= 1'b1;
+      sel_next    <= 1'b0;
       msel        <= 1'b1;
       nfrc        <= 1'b1;
       fh_n        <= 1'b1;
@@ -198,8 +211,8 @@ module sequencer #(
       fm_n  <= ~(force_now && !fv_up && !nxt_side);            // -1: lower neighbour near -Vref/4
 
       // levels of the next phase, and the move to it
-      trk         <= nxt_trk;
-      sel         <= nxt_sel;
+      trk_next    <= nxt_trk;
+      sel_next    <= nxt_sel;
       cur         <= nxt;
       conv_tm     <= nxt_tm;
       conv_p      <= nxt_p;
