@@ -1,39 +1,20 @@
-loop: MDAC differential and CMFB loop gain, both amplify states (design review R4)
+loop: MDAC differential and CMFB loop gain in both amplify states, loaded by both comparators
 *
-* 1. Transient of the clocked core (controls from sources through kit inverters, CMFB refresh
-*    running), started as in settle (outputs at VCMO and the CMFB node at vbcm by .ic; B samples the
-*    outputs against VCMI until 200 ns), P0 to 400 ns (A tracks VIN = +0.5 V, B closed-loop reset), P1 (A amplifies with D = +1: residue +0.5 V, B samples),
-*    P2 (B amplifies with D = +1: residue +0.5 V, A samples). Full output swing (0.85 / 0.35 V) in
-*    both amplify states, so the headroom check sees the worst case.
-* 2. For each state (A amplifying: end of P1; B amplifying: end of P2) the capacitor-only nodes
-*    take the transient's levels through DC-only paths (1 MH inductors; open at 1 kHz and above):
-*    the summing nodes through a servo that holds the differential output at its transient value,
-*    the CMFB node through a servo that holds the output common mode at its transient value, and
-*    the boosted switch gates directly. The controls hold the state (DC values of their sources),
-*    CMFB in its ck1 phase (refresh capacitors across the sense capacitors: the larger feedback).
-*    The deck prints that operating point and stops with an error (no phase margin printed) when
-*    it is off: summing nodes more than 10 mV from VCMI, output CM more than 10 mV from VCMO, the
-*    linearised point more than 10 mV from the transient's, or an op-amp device in the signal path
-*    with Vds - Vdsat < 0.
-* 3. Loop gains from two AC runs each, forcing one side of the loop through a 1 F capacitor:
-*    A = vod / (v(sip) - v(sin)) with the summing nodes forced, beta = (v(sip) - v(sin)) / vod with
-*    the outputs forced; L = -A beta. CMFB: A_cm = voc / v(cmfb) with cmfb forced, k = v(cmfb) / voc
-*    with the output CM forced; L_cm = -A_cm k. Forcing the summing nodes grounds the far end of
-*    Cf for AC, so the output sees 0.5 pF instead of about 0.26 pF: the margin printed is slightly
-*    pessimistic.
-* 4. .noise of the closed loop in state A (default solver): output noise integrated 1 kHz - 10 GHz,
-*    referred to the stage input by G = 2. It includes the switches; it excludes the sampled kT/C.
-* Loads: comparator input load as a cap_cmim stand-in, 350 fF a side (two comparators with their
-* input mux on the op-amp outputs: 150 fF hold capacitor, StrongARM gates and bootstrapped switch,
-* about 175 fF each); bias block on ibias; refladder for VCMO.
-* Prints per state (suffix _a, _b) and worst: mdac_pm_deg, cmfb_pm_deg, loop_gain_db (at 1 kHz),
-* fc_mhz (crossover), ugf_mhz (op-amp unity gain, in circuit), beta_ph_deg (feedback network's
-* phase at crossover), cmfb_fc_mhz, dsum_mv (summing-node CM - VCMI), doc_mv (output CM - VCMO),
-* vdsat_margin_mv (smallest Vds - Vdsat), noise_in_uv.
+* The capacitor-only nodes (summing nodes, CMFB sense node, boosted gates) have no DC path, so the
+* bench first runs the clocked core until the CMFB refresh has settled and then linearises around
+* the levels that transient reached. Pair A tracks VIN = +0.5 V until t1, then A and B alternate,
+* each amplifying with D = +1 (residue +0.5 V, the full output swing of 0.85 / 0.35 V). State A is
+* taken 5 ns before the end of P3, state B before the end of P4. Forcing the summing nodes grounds
+* the far end of Cf for AC, so the output sees 0.5 pF instead of about 0.26 pF and the margin
+* printed is slightly pessimistic. The comparators stay in reset (clk low) with their op-amp side
+* selected, as during an amplify phase. Noise is the closed-loop output noise of state A from 1 kHz
+* to 10 GHz referred to the stage input by G = 2; it contains the switches and not the sampled
+* kT/C.
 
-.param t0=200n t1=400n t2=600n t3=800n h={vdd} e=0.2n cmfb0=0.3
+.param t0=200n t1=1500n t2=1600n t3=1700n t4=1800n t5=1900n
+.param h={vdd} e=0.2n cmfb0=0.3
 
-* ---- supplies and references (as in settle)
+* ---- supplies and references
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vrp vrps 0 0.85
@@ -45,6 +26,7 @@ vin vins 0 0.35
 rip vips vinp 5k
 rin vins vinn 5k
 
+* ---- device under test and its loads
 .ic v(outp)=0.6 v(outn)=0.6 v(xdut.xop.cmfb)={cmfb0}
 xdut vinp vinn refp refn refn vcmo outp outn
 + ta sa ia ia_b oa oa_b fa fa_b upa1 upa1_b 0 vdd upa2 upa2_b 0 vdd
@@ -52,24 +34,33 @@ xdut vinp vinn refp refn refn vcmo outp outn
 + ck1 ck1b ck2 ck2b ibn vdd 0 mdac_core
 xbias ibn vdd 0 bias
 xlad refp refn thh thl vcmo 0 refladder
-* comparator input load stand-in (see above): 15.3 um square cap_cmim, 350 fF a side
-xcmpp outp 0 cap_cmim w=15.3u l=15.3u
-xcmpn outn 0 cap_cmim w=15.3u l=15.3u
+xch vinp vinn outp outn selv selo thh thl cclk qh qhb vh vdd 0 comparator
+xcl vinp vinn outp outn selv selo thl thh cclk ql qlb vl vdd 0 comparator
 
 * ---- controls: kit inverters fed the inverse level; dc = state A amplifying (for op and ac)
-vta  nta  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1} 0 {t1+e} {h} {t2+3n} {h} {t2+3n+e} 0)
+vta  nta  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1} 0 {t1+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3}
++ 0 {t3+e} {h} {t4+3n} {h} {t4+3n+e} 0)
 via  nia  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h})
-vsa  nsa  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h})
-vfa  nfa  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0)
-voa  noa  0 dc {h} pwl(0 {h} {t2+3n} {h} {t2+3n+e} 0)
-vua  nua  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h})
-vtb  ntb  0 dc 0 pwl(0 0 {t0} 0 {t0+e} {h} {t1+3n} {h} {t1+3n+e} 0 {t2} 0 {t2+e} {h})
-vsb  nsb  0 dc {h} pwl(0 0 {t1+0.5n} 0 {t1+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0)
+vsa  nsa  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h} {t3+3n} {h} {t3+3n+e}
++ 0 {t4+0.5n} 0 {t4+0.5n+e} {h})
+vfa  nfa  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h} {t2+3n} {h} {t2+3n+e}
++ 0 {t3+0.5n} 0 {t3+0.5n+e} {h} {t3+3n} {h} {t3+3n+e} 0 {t4+0.5n} 0 {t4+0.5n+e} {h} {t4+3n} {h}
++ {t4+3n+e} 0)
+voa  noa  0 dc {h} pwl(0 {h} {t2+3n} {h} {t2+3n+e} 0 {t3+0.5n} 0 {t3+0.5n+e} {h} {t4+3n} {h}
++ {t4+3n+e} 0)
+vua  nua  0 dc 0 pwl(0 {h} {t1+3n} {h} {t1+3n+e} 0 {t2+0.5n} 0 {t2+0.5n+e} {h} {t3+3n} {h} {t3+3n+e}
++ 0 {t4+0.5n} 0 {t4+0.5n+e} {h})
+vtb  ntb  0 dc 0 pwl(0 0 {t0} 0 {t0+e} {h} {t1+3n} {h} {t1+3n+e} 0 {t2} 0 {t2+e} {h} {t3+3n} {h}
++ {t3+3n+e} 0 {t4} 0 {t4+e} {h})
+vsb  nsb  0 dc {h} pwl(0 0 {t1+0.5n} 0 {t1+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3+0.5n} 0
++ {t3+0.5n+e} {h} {t4+3n} {h} {t4+3n+e} 0)
 vob  nob  0 dc 0 pwl(0 {h} 13n {h} {13n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h} {t1+3n} {h} {t1+3n+e} 0
-+ {t2+0.5n} 0 {t2+0.5n+e} {h})
++ {t2+0.5n} 0 {t2+0.5n+e} {h} {t3+3n} {h} {t3+3n+e} 0 {t4+0.5n} 0 {t4+0.5n+e} {h})
 vfb  nfb  0 dc 0 pwl(0 {h} 13n {h} {13n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h} {t1+3n} {h} {t1+3n+e} 0
-+ {t2+0.5n} 0 {t2+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0)
-vub  nub  0 dc {h} pwl(0 {h} {t2+3n} {h} {t2+3n+e} 0)
++ {t2+0.5n} 0 {t2+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3+0.5n} 0 {t3+0.5n+e} {h} {t3+3n} {h}
++ {t3+3n+e} 0 {t4+0.5n} 0 {t4+0.5n+e} {h} {t4+3n} {h} {t4+3n+e} 0)
+vub  nub  0 dc {h} pwl(0 {h} {t2+3n} {h} {t2+3n+e} 0 {t3+0.5n} 0 {t3+0.5n+e} {h} {t4+3n} {h}
++ {t4+3n+e} 0)
 xita  ta     nta  vdd 0 sg13g2_inv_1
 xiia  ia     nia  vdd 0 sg13g2_inv_1
 xiiab ia_b   ia   vdd 0 sg13g2_inv_1
@@ -92,7 +83,17 @@ xiub1 upb1   nub  vdd 0 sg13g2_inv_1
 xiub1b upb1_b upb1 vdd 0 sg13g2_inv_1
 xiub2 upb2   nub  vdd 0 sg13g2_inv_1
 xiub2b upb2_b upb2 vdd 0 sg13g2_inv_1
-* CMFB refresh: 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
+
+* ---- comparator mux and clock: op-amp side selected except a 2.5 ns gap after each rising clock
+* edge (its boost capacitors refresh there); VIN side off; strobe held in reset
+vselo nselo 0 dc 0 pulse(0 {h} 0 {e} {e} 2.5n 100n)
+vselv nselv 0 dc {h}
+vcclk ncclk 0 dc {h}
+xiso  selo   nselo vdd 0 sg13g2_inv_1
+xisv  selv   nselv vdd 0 sg13g2_inv_1
+xicc  cclk   ncclk vdd 0 sg13g2_inv_1
+
+* ---- CMFB refresh: 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
 * capacitors across the outputs)
 vck1 nck1s 0 dc 0 pulse({h} 0 1n 1n 1n 47n 100n)
 vck2 nck2s 0 dc {h} pulse({h} 0 51n 1n 1n 47n 100n)
@@ -145,6 +146,19 @@ vg7 ng7 0 dc 0
 lg8 xdut.gobn ng8_l 1meg
 rg8 ng8_l ng8 1e15
 vg8 ng8 0 dc 0
+* comparator mux gates (op-amp side) and the hold capacitors behind them
+lg9 xch.xswop.g ng9_l 1meg
+rg9 ng9_l ng9 1e15
+vg9 ng9 0 dc 0
+lg10 xch.xswon.g ng10_l 1meg
+rg10 ng10_l ng10 1e15
+vg10 ng10 0 dc 0
+lg11 xcl.xswop.g ng11_l 1meg
+rg11 ng11_l ng11 1e15
+vg11 ng11 0 dc 0
+lg12 xcl.xswon.g ng12_l 1meg
+rg12 ng12_l ng12 1e15
+vg12 ng12 0 dc 0
 
 * ---- AC forcing: 1 F when in use, 1 aF otherwise
 cfsp xdut.sip fsp 1e-18
@@ -171,35 +185,44 @@ rnz nz 0 1k
 
 .control
 set num_threads=1
-op
-let vb = v(xdut.xop.vbcm)
+save vsup outp outn xdut.sip xdut.sin xdut.xop.cmfb xdut.xop.vbcm
++ xdut.gfap xdut.gfan xdut.gfbp xdut.gfbn xdut.goap xdut.goan xdut.gobp xdut.gobn
++ xch.xswop.g xch.xswon.g xcl.xswop.g xcl.xswon.g
+* a short run reads the CMFB reference level from the bias; the main run starts its CMFB node
+* there (an op of the whole deck has no DC path to the capacitor-only nodes)
+tran 1n 2n
+let vb = v(xdut.xop.vbcm)[0]
+set vbs = "$&vb"
 alterparam cmfb0 = $&vb
 reset
-save vsup outp outn xdut.sip xdut.sin xdut.xop.cmfb xdut.gfap xdut.gfan xdut.gfbp xdut.gfbn
-+ xdut.goap xdut.goan xdut.gobp xdut.gobn
-tran 1n 800n 300n
-* snapshot of each state 5 ns before its phase ends (a: end of P1, b: end of P2)
+tran 1n 1900n 1500n
+rusage time
+
+* ---- snapshots 5 ns before a phase ends: a = end of P3, b = end of P4
 let hv = v(vsup)[0]
 set hs = "$&hv"
-let ka = 0
-let kb = 0
+let kk = vector(4)
+let tk = vector(4)
+let tk[0] = 1795n
+let tk[1] = 1895n
+let tk[2] = 1595n
+let tk[3] = 1695n
 let n = length(time)
-let i = 0
-while i < n
-  if time[i] < 595n
-    let ka = i
+let j = 0
+while j < 4
+  let i = 0
+  while i < n
+    if time[i] < tk[j]
+      let kk[j] = i
+    end
+    let i = i + 1
   end
-  if time[i] < 795n
-    let kb = i
-  end
-  let i = i + 1
+  let j = j + 1
 end
+let settle_mv = vector(2)
 foreach s 1 2
-  if $s = 1
-    let k = ka
-  else
-    let k = kb
-  end
+  let k = kk[$s - 1]
+  let kp = kk[$s + 1]
   let tmp = v(xdut.sip)[k]
   set sp_$s = "$&tmp"
   let tmp = v(xdut.sin)[k]
@@ -226,6 +249,49 @@ foreach s 1 2
   set g7_$s = "$&tmp"
   let tmp = v(xdut.gobn)[k]
   set g8_$s = "$&tmp"
+  let tmp = v(xch.xswop.g)[k]
+  set g9_$s = "$&tmp"
+  let tmp = v(xch.xswon.g)[k]
+  set g10_$s = "$&tmp"
+  let tmp = v(xcl.xswop.g)[k]
+  set g11_$s = "$&tmp"
+  let tmp = v(xcl.xswon.g)[k]
+  set g12_$s = "$&tmp"
+  * settled: the CMFB node (the slow loop) one cycle earlier and the residue 10 ns earlier. The
+  * other levels are printed for reference: they follow what the pair sampled (VIN in P0, the
+  * outputs later), and the residue is no fixed point (the stage doubles its error every cycle).
+  let k10 = k
+  while time[k10] > tk[$s - 1] - 10n
+    let k10 = k10 - 1
+  end
+  let dv = vector(4)
+  let dv[0] = abs(v(xdut.xop.cmfb)[k] - v(xdut.xop.cmfb)[kp])
+  let dv[1] = abs(v(outp)[k] - v(outn)[k] - v(outp)[k10] + v(outn)[k10])
+  let dv[2] = abs(v(outp)[k] + v(outn)[k] - v(outp)[kp] - v(outn)[kp]) / 2
+  let dv[3] = abs(v(xdut.sip)[k] + v(xdut.sin)[k] - v(xdut.sip)[kp] - v(xdut.sin)[kp]) / 2
+  let dmv = dv * 1000
+  echo "state $s drift, mV (cmfb a cycle, residue 10 ns; output CM, summing CM a cycle): $&dmv"
+  let settle_mv[$s - 1] = dmv[0]
+  if dmv[1] > dmv[0]
+    let settle_mv[$s - 1] = dmv[1]
+  end
+end
+let drift_mv = vecmax(settle_mv)
+echo "drift_mv = $&drift_mv"
+* A loop that oscillates never settles and has no level to linearise around: it is linearised around
+* the levels it should hold instead (summing nodes at VCMI, residue +0.5 V, CMFB at its refresh
+* level), so that its margins show the instability. The boosted gates keep their last levels.
+set nominal = 0
+if drift_mv > 0.2
+  echo "loop: the transient has not settled ($&drift_mv mV), linearised around the nominal levels"
+  set nominal = 1
+  foreach s 1 2
+    set sp_$s = 0.35
+    set sn_$s = 0.35
+    set od_$s = 0.5
+    set oc_$s = 0.6
+    set cm_$s = $vbs
+  end
 end
 
 alter rsp = 1
@@ -239,6 +305,10 @@ alter rg5 = 1
 alter rg6 = 1
 alter rg7 = 1
 alter rg8 = 1
+alter rg9 = 1
+alter rg10 = 1
+alter rg11 = 1
+alter rg12 = 1
 foreach s 1 2
   echo "---- state $s (1: pair A amplifying, 2: pair B amplifying)"
   if $s = 2
@@ -250,6 +320,7 @@ foreach s 1 2
     set n_dsum = dsum_b_mv
     set n_fc = fc_b_mhz
     set n_loop_gain = loop_gain_b_db
+    set n_gain = gain_b_db
     set n_mdac_pm = mdac_pm_b_deg
     set n_ugf = ugf_b_mhz
     set n_vdsat_margin = vdsat_margin_b_mv
@@ -274,6 +345,10 @@ foreach s 1 2
     alter vg6 dc = $g6_2
     alter vg7 dc = $g7_2
     alter vg8 dc = $g8_2
+    alter vg9 dc = $g9_2
+    alter vg10 dc = $g10_2
+    alter vg11 dc = $g11_2
+    alter vg12 dc = $g12_2
   else
     set n_beta_ph = beta_ph_a_deg
     set n_cmfb_fc = cmfb_fc_a_mhz
@@ -283,6 +358,7 @@ foreach s 1 2
     set n_dsum = dsum_a_mv
     set n_fc = fc_a_mhz
     set n_loop_gain = loop_gain_a_db
+    set n_gain = gain_a_db
     set n_mdac_pm = mdac_pm_a_deg
     set n_ugf = ugf_a_mhz
     set n_vdsat_margin = vdsat_margin_a_mv
@@ -299,6 +375,10 @@ foreach s 1 2
     alter vg6 dc = $g6_1
     alter vg7 dc = $g7_1
     alter vg8 dc = $g8_1
+    alter vg9 dc = $g9_1
+    alter vg10 dc = $g10_1
+    alter vg11 dc = $g11_1
+    alter vg12 dc = $g12_1
   end
   * servo targets: sip = X - vod/2, sin = Y + vod/2, cmfb = Z + voc
   let x = $sp_t + $od_t / 2
@@ -340,6 +420,7 @@ foreach s 1 2
   let mg[15] = abs(@n.xdut.xop.xmcm.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xmcm.nsg13_lv_nmos[vdss])
   let mg[16] = abs(@n.xdut.xop.xmcc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xmcc.nsg13_lv_nmos[vdss])
   let vdsat_margin_mv = vecmin(mg) * 1000
+  set mg_$s = "$&vdsat_margin_mv"
   * order: m0 m1a m1b m3a m3b m4a m4b m5a m5b m6a m6b m7a m7b m8a m8b mcm mcc
   print mg
   echo "op: summing nodes $&sp_o $&sn_o, output diff $&od_o cm $&oc_o"
@@ -357,7 +438,7 @@ foreach s 1 2
     echo "loop: output CM $&doc_mv mV from VCMO"
     let bad = 1
   end
-  if dlin_mv > 10
+  if (dlin_mv > 10) and ($nominal = 0)
     echo "loop: linearised point $&dlin_mv mV from the transient's"
     let bad = 1
   end
@@ -438,7 +519,21 @@ foreach s 1 2
     echo "loop: no crossover found"
     quit 1
   end
+  * margins as the distance to -180 deg, whatever turn the continuous phase is on
+  while pm > 180
+    let pm = pm - 360
+  end
+  while pm <= -180
+    let pm = pm + 360
+  end
+  while pmc > 180
+    let pmc = pmc - 360
+  end
+  while pmc <= -180
+    let pmc = pmc + 360
+  end
   let gdb = 20 * log10(ldm[0])
+  let adb = 20 * log10(am[0])
   let fcm = fc / 1e6
   let ugm = ugf / 1e6
   let fccm = fcc / 1e6
@@ -447,6 +542,7 @@ foreach s 1 2
   echo "$n_mdac_pm = $&pm"
   echo "$n_cmfb_pm = $&pmc"
   echo "$n_loop_gain = $&gdb"
+  echo "$n_gain = $&adb"
   echo "$n_fc = $&fcm"
   echo "$n_ugf = $&ugm"
   echo "$n_beta_ph = $&bph"
@@ -466,7 +562,11 @@ let mdac_pm_deg = vecmin(pl)
 let pl[0] = $pmc_1
 let pl[1] = $pmc_2
 let cmfb_pm_deg = vecmin(pl)
+let pl[0] = $mg_1
+let pl[1] = $mg_2
+let vdsat_margin_mv = vecmin(pl)
 echo "mdac_pm_deg = $&mdac_pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
+echo "vdsat_margin_mv = $&vdsat_margin_mv"
 .endc
 .end

@@ -5,15 +5,15 @@ settle: MDAC residue settling after a 1 V differential output step
 *                     off for 13 ns (each boost capacitor charges), then B's bottoms on the outputs
 *                     (ob, fb): B samples VCMO - VCMI, so its closed-loop reset holds the summing
 *                     nodes at VCMI once tb opens.
-*   P0 (to 1.5 us)   A tracks VIN = -0.25 V; B flipped around the op-amp (closed-loop reset, 0 V).
-*                     The 1.5 us let the bias and the SC CMFB settle (about 15 refreshes).
+*   P0 (to 500 ns)    A tracks VIN = -0.25 V; B flipped around the op-amp (closed-loop reset, 0 V).
+*                     The CMFB node starts at its refresh level (vbcm, read by a short run first).
 *   P1 (100 ns)       A amplifies with D = 0: residue -0.5 V; B samples it.
 *   P2 (100 ns)       B holds -0.5 V at unity gain; A tracks VIN = +0.5 V (changed during P1).
 *   P3 (400 ns)       A amplifies with D = +1: residue +0.5 V, a 1 V differential step from -0.5 V;
 *                     B samples it (its 1 pF a side is the charge kick of the sampling pair).
 * Edge order at each phase end: the sampling pair's top plates (tS) fall first, the other switches
 * 0.5 ns later, the next phase's switches rise 3 ns after the boundary.
-* Loads: both comparators (input mux on the op-amp outputs, sel = 0, held in reset) on the
+* Loads: both comparators (input mux on the op-amp outputs, held in reset) on the
 * refladder taps, the bias block on ibias.
 * Sources: VDD through 0.5 ohm, VIN through 5 kohm a side, REFP / REFN through 50 ohm (VCMI is
 * REFN), CMFB phases from a 10 MHz two-phase source through kit inverters with 1 ns gaps.
@@ -48,8 +48,8 @@ xdut vinp vinn refp refn refn vcmo outp outn
 + ck1 ck1b ck2 ck2b ibn vdd 0 mdac_core
 xbias ibn vdd 0 bias
 xlad refp refn thh thl vcmo 0 refladder
-xch vinp vinn outp outn 0 thh thl 0 qh qhb vh vdd 0 comparator
-xcl vinp vinn outp outn 0 thl thh 0 ql qlb vl vdd 0 comparator
+xch vinp vinn outp outn selv selo thh thl cclk qh qhb vh vdd 0 comparator
+xcl vinp vinn outp outn selv selo thl thh cclk ql qlb vl vdd 0 comparator
 
 * ---- switch controls: each a kit inverter driven by the inverse level (source n<name>)
 * pair A: tracks in P0 and P2, amplifies in P1 (D = 0: up1, dn2) and P3 (D = +1: up1, up2)
@@ -82,6 +82,14 @@ xiob  ob    nob  vdd 0 sg13g2_inv_1
 xiobb ob_b  ob   vdd 0 sg13g2_inv_1
 xifb  fb    nob  vdd 0 sg13g2_inv_1
 xifbb fb_b  fb   vdd 0 sg13g2_inv_1
+* comparators: op-amp side selected except a 2.5 ns gap after each 100 ns clock edge, VIN side
+* off, strobe held in reset
+vselo nselo 0 pulse(0 {h} 0 {e} {e} 2.5n 100n)
+vselv nselv 0 {h}
+vcclk ncclk 0 {h}
+xiso  selo  nselo vdd 0 sg13g2_inv_1
+xisv  selv  nselv vdd 0 sg13g2_inv_1
+xicc  cclk  ncclk vdd 0 sg13g2_inv_1
 * CMFB refresh: ck1 high in the first half of each 100 ns phase, ck2 in the second, 1 ns gaps;
 * 50 ohm clock source with 1 ns edges
 vck1 nck1s 0 pulse({h} 0 1n 1n 1n 47n 100n)
@@ -98,8 +106,11 @@ xick2b ck2b ck2  vdd 0 sg13g2_inv_1
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-op
-let vb = v(xdut.xop.vbcm)
+* a short run reads the CMFB reference level; the main run starts its CMFB node there (an op of
+* the whole deck has no DC path to the capacitor-only nodes)
+save xdut.xop.vbcm
+tran 1n 2n
+let vb = v(xdut.xop.vbcm)[0]
 alterparam cmfb0 = $&vb
 reset
 save outp outn vsup#branch

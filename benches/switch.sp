@@ -94,6 +94,13 @@ vl3 nl3 0 dc 0.35
 rl4 xdut.b1an nl4 1e15
 vl4 nl4 0 dc 0.35
 
+* the other summing node and the CMFB node: held for the leakage op only, so that it has a DC
+* solution without the transient fallback
+rhp xdut.sip nhp 1e15
+vhp nhp 0 dc 0.35
+rhc xdut.xop.cmfb nhc 1e15
+vhc nhc 0 dc 0.3
+
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
@@ -196,7 +203,10 @@ alter rl1 = 1
 alter rl2 = 1
 alter rl3 = 1
 alter rl4 = 1
-alter rsn = 1e15
+* summing nodes at VCMI, where the loop holds them
+alter rsn = 1
+alter rhp = 1
+alter rhc = 1
 alter iin dc = 0
 alter io dc = 0
 alter ifb dc = 0

@@ -23,7 +23,7 @@
 * 0.73 V): none is mid-rail.
 * Devices: op-amp 42 MOSFETs; per pair 2 x 2 top-plate/summing nmos, 6 boost circuits x 8,
 * 12 boosted devices, 8 DAC devices: 72; total 186 MOSFETs, 16 capacitor units, 12 boost
-* capacitors, 4 wire-load capacitors, op-amp passives (9 cap_cmim, 2 rppd).
+* capacitors, op-amp passives (9 cap_cmim, 2 rppd).
 .include opamp.sp
 .include bootswitch.sp
 
@@ -35,13 +35,6 @@
 * ---- op-amp: outp follows sip (the n-side summing node), so the p-side top plates go to sin
 xop sip sin outp outn vcmo ibias ck1 ck1b ck2 ck2b vdd vss opamp
 
-* ---- estimated wire loads (both pairs, the comparators' mux and the CMFB share these nets):
-* outputs about 150 um of metal each (20 fF), summing nodes about 60 um (8 fF, on beta)
-xwop outp vss cap_cmim w=3.6u l=3.6u
-xwon outn vss cap_cmim w=3.6u l=3.6u
-xwsp sip vss cap_cmim w=2.3u l=2.3u
-xwsn sin vss cap_cmim w=2.3u l=2.3u
-
 * ==== pair A ====
 * -- p side: top plates tap
 xc1ap tap b1ap cap_cmim w=12.9u l=12.9u
@@ -51,9 +44,8 @@ xcfap2 tap bfap cap_cmim w=12.9u l=12.9u
 * top plates to VCMI: 8 um: at ss, -40 C, Vgs 0.7 V is only about 0.1 V over threshold (body
 * effect): 2 um measured 4.7 kohm at 0.4 V, 8 um about 1.2 kohm
 xmtap tap ta vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
-* top plates to the summing node: 6 um, in the loop: its pole with the op-amp input (about
-* 80 fF) stays near 1 GHz at ss
-xmsap tap sa sin vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+* top plates to the summing node, in the loop: 8 um for 0.82 kohm at ss (6 um measured 1.09 kohm)
+xmsap tap sa sin vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
 * input sampling: one boost (cb 9 um square, 120 fF) for 4 um of gates; 1 um per 0.25 pF,
 * about 1.8 kohm at ss: tau 0.5 ns against the 5 kohm source
 xgiap vinp giap ia ia_b vdd vss bootgate cbw=9u
@@ -73,7 +65,7 @@ xc2an tan b2an cap_cmim w=12.9u l=12.9u
 xcfan1 tan bfan cap_cmim w=12.9u l=12.9u
 xcfan2 tan bfan cap_cmim w=12.9u l=12.9u
 xmtan tan ta vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
-xmsan tan sa sip vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+xmsan tan sa sip vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
 xgian vinn gian ia ia_b vdd vss bootgate cbw=9u
 xmian1 vinn gian b1an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmian2 vinn gian b2an vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -103,9 +95,8 @@ xcfbp2 tbp bfbp cap_cmim w=12.9u l=12.9u
 * top plates to VCMI: 8 um: at ss, -40 C, Vgs 0.7 V is only about 0.1 V over threshold (body
 * effect): 2 um measured 4.7 kohm at 0.4 V, 8 um about 1.2 kohm
 xmtbp tbp tb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
-* top plates to the summing node: 6 um, in the loop: its pole with the op-amp input (about
-* 80 fF) stays near 1 GHz at ss
-xmsbp tbp sb sin vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+* top plates to the summing node, in the loop: 8 um for 0.82 kohm at ss (6 um measured 1.09 kohm)
+xmsbp tbp sb sin vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
 * input sampling: one boost (cb 9 um square, 120 fF) for 4 um of gates; 1 um per 0.25 pF,
 * about 1.8 kohm at ss: tau 0.5 ns against the 5 kohm source
 xgibp vinp gibp ib ib_b vdd vss bootgate cbw=9u
@@ -125,7 +116,7 @@ xc2bn tbn b2bn cap_cmim w=12.9u l=12.9u
 xcfbn1 tbn bfbn cap_cmim w=12.9u l=12.9u
 xcfbn2 tbn bfbn cap_cmim w=12.9u l=12.9u
 xmtbn tbn tb vcmi vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
-xmsbn tbn sb sip vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.53p ad=1.02p ps=9.36u pd=6.68u
+xmsbn tbn sb sip vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.36p ad=1.36p ps=11.4u pd=11.4u
 xgibn vinn gibn ib ib_b vdd vss bootgate cbw=9u
 xmibn1 vinn gibn b1bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmibn2 vinn gibn b2bn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

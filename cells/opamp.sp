@@ -1,97 +1,81 @@
-* opamp: fully differential two-stage Miller op-amp with a switched-capacitor CMFB.
-*
-* .subckt opamp inp inn outp outn vcmo ibias ck1 ck1b ck2 ck2b vdd vss
-*   inp, inn    inputs (pmos pair, common mode about 0.35 V); outp follows inp (non-inverting)
-*   outp, outn  outputs, common mode held at vcmo (0.6 V) by the SC CMFB, +-0.25 V per side
-*   vcmo        output common-mode reference (refladder tap)
-*   ibias       diode-connected pmos to vdd; the bias block sinks about 10 uA out of it
-*   ck1..ck2b   CMFB refresh: non-overlapping phases and complements, free running
-*
-* Stage 1: pmos pair into an nmos folded cascode with pmos cascode loads: about 40 dB, the
-*   input common mode at 0.35 V and out1 near VDD - Vsg(m7), so every device keeps about 0.2 V.
-* Stage 2: pmos common source with nmos current-source loads, Miller capacitor plus nulling
-*   resistor from each output back to its out1.
-* CMFB: Senderowicz switched-capacitor sense (cs across the output on ck1, refreshed to
-*   vcmo / vbcm on ck2) sets node cmfb; mcm (cascoded by mcc) turns it into current mirrored
-*   (mpd -> m6) into the stage-1 pmos loads: output CM high -> cmfb high -> more load current ->
-*   out1 up -> output down. At balance cmfb = vbcm (replica mn4/mcr, ratio trimmed over tt, ss,
-*   ff), so the output CM sits at vcmo within about 3 mV at mid-scale (more at full swing).
-* Currents at tt with 10 uA into ibias: bias 50 uA, stage 1 100 uA, CMFB mirror 20 uA,
-*   stage 2 2 x 120 uA nominal (the loads sit at a higher Vds than their reference diode):
-*   about 500 uA measured.
-* Devices: 42 MOSFETs, 9 cap_cmim, 2 rppd.
+* opamp: fully differential two-stage Miller op-amp with a switched-capacitor CMFB
 .subckt opamp inp inn outp outn vcmo ibias ck1 ck1b ck2 ck2b vdd vss
 
-* ---- bias: 10 uA reference mirrored from the ibias diode; L = 0.5 um on every mirror for ro
-* reference diode (the pin): 4 um / 0.5 um, 2.5 uA/um: the tail copies it at a Vdsat that leaves
-* 50 mV of margin in the 0.2 V between VDD and the pair's sources at ss
+* BIAS
+* ibias diode: 10 uA from the bias block; every mirror at L = 0.5 um for ro
 xmb0  ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* 10 uA into the nmos reference diode (vbn)
+* 10 uA into the nmos reference diode vbn
 xmb1  vbn ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn0  vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* 10 uA into the nmos cascode bias stack: mn1 at the density of m4, mn2 long sets V(nb1), the
-* Vds of the fold sinks and of mcm: about 0.28 V (0.2 V left them at their Vdsat at ss)
+* nmos cascode bias: mn1 at the density of m4, long mn2 in triode sets the Vds of m3 and mcm
+* (0.19 V at ss, 0.46 V at ff)
 xmb2  vcn ibias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmn1  vcn vcn nb1 vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmn2  nb1 vcn vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* 10 uA out of the pmos cascode bias stack: mp1 at the density of m5, mp2 long sets the Vsd of
-* the stage-1 loads (about 0.2 V). The pmos side has only Vsg(m7), 0.40 V at ff to 0.6 V at ss,
-* for m6 and m5 together: m6 is wide (Vdsat under 0.1 V) so that m5 keeps its share
+* pmos cascode bias. The stage-1 loads and cascodes share Vsg(m7) between VDD and out1, about
+* 0.5 V at ff and 105 C, so vcp is taken from a replica of m7 (r7) shifted down by an nmos Vgs:
+* m5 keeps Vsd = Vsg5 - Vgs(mnd) plus the replica's offset, and m6 gets the rest, which follows
+* Vsg(m7) over the corners. A fixed stack from VDD gave m6 all the corner spread and left m5 in
+* triode at ff.
 xmn3  vcp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmp1  vcp vcp pb1 pb1 sg13_lv_pmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp2  pb1 vcp vdd vdd sg13_lv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-* 5 uA into the CMFB reference diode vbcm (the density of mcm: vbcm = nominal cmfb level);
-* separate from vbn so that the CMFB switch charge never reaches the main current sinks
+* m7 replica at a fourteenth of m7's current density, so r7 sits above out1: sets m5's share
+xmr7  r7 r7 vdd vdd sg13_lv_pmos w=14u l=0.2u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+* level shift, weak inversion at 10 uA
+xmnd  r7 r7 vcp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 5 uA into the CMFB reference diode vbcm at the density of mcm; separate from vbn so that the
+* CMFB switch charge never reaches the main current sinks
 xmb3  vbcm ibias vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* cascoded diode: mcr (gate vcn) holds mn4's Vds at the level mcc holds mcm's, so that the two
-* match without channel-length modulation or DIBL between them
+* mcr holds mn4's Vds where mcc holds mcm's, so that the two match
 xmcr  vbcm vcn r4 vss sg13_lv_nmos w=1u l=0.3u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn4  r4 vbcm vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* ---- stage 1
-* tail: 40 uA (4 x ref), 16 um: Vsd about 0.2 V at ss with the inputs at 0.35 V
-xm0   tail ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=5.44p ad=5.44p ps=33u pd=33u
-* input pair: 20 uA each, 14 um / 0.3 um: weak-moderate inversion (gm about 0.35 mS, low Vsg
-* for the tail's headroom), low 1/f
-xm1a  fa inp tail vdd sg13_lv_pmos w=14u l=0.3u ng=2 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-xm1b  fb inn tail vdd sg13_lv_pmos w=14u l=0.3u ng=2 as=4.76p ad=4.76p ps=28.7u pd=28.7u
-* fold sinks: 50 uA each (20 from the pair, 30 through the cascode), Vds about 0.2 V. The
-* cascode branch carries 30 uA so that stage 1 can drive Cc with 30 uA in either direction: at
-* 10 uA it slewed at 17 V/us a side and the 1 V step took 40 ns at ss
-xm3a  fa vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-xm3b  fb vbn vss vss sg13_lv_nmos w=10u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.7u pd=20.7u
-* nmos cascodes: 30 uA
+* STAGE 1
+* tail: 40 uA (4 x mb0); Vsd about 0.24 V at ss with the inputs at 0.35 V
+xm0   tail ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
+* input pair: 20 uA each in weak inversion (gm/Id about 21 at ss): crossover 32 MHz at ss, low Vsg
+* for the tail, low 1/f; 4 um fingers
+xm1a  fa inp tail vdd sg13_lv_pmos w=64u l=0.3u ng=16 as=12.2p ad=12.2p ps=78.1u pd=78.1u
+xm1b  fb inn tail vdd sg13_lv_pmos w=64u l=0.3u ng=16 as=12.2p ad=12.2p ps=78.1u pd=78.1u
+* fold sinks: 40 uA (4 x mn0), 20 from the pair and 20 through the cascode. The cascode current
+* equals half the tail, so the slewing current into Cc is the same in both directions and stays
+* 20 uA; less current here also means less noise from m3 and m6
+xm3a  fa vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xm3b  fb vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* nmos cascodes: 20 uA
 xm4a  o1a vcn fa vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u
 xm4b  o1b vcn fb vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u
-* pmos cascodes: 30 uA
-xm5a  o1a vcp la vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-xm5b  o1b vcp lb vdd sg13_lv_pmos w=12u l=0.3u ng=2 as=4.08p ad=4.08p ps=24.7u pd=24.7u
-* pmos loads: 30 uA each, all of it under CMFB control (gate pd): the output CM error is the
-* stage-1 current imbalance over the mirror's transconductance, so the whole load is steered
-xm6a  la pd vdd vdd sg13_lv_pmos w=18u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.4u pd=21.4u
-xm6b  lb pd vdd vdd sg13_lv_pmos w=18u l=0.5u ng=4 as=3.06p ad=3.06p ps=21.4u pd=21.4u
-* CMFB mirror: mcm (gate cmfb) sinks 20 uA from the diode mpd at nominal; 1:1.5 into each m6.
-* mcm is wide (weak inversion, gm/Id about 25), 4.9 x mn4 at the same L: the stage-1 sinks run
-* about 5 % under ratio at Vds 0.2 V, so this ratio puts cmfb = vbcm at balance (tt, ss, ff)
-xmpd  pd pd vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=2.04p ad=2.04p ps=14.7u pd=14.7u
+* pmos cascodes: 20 uA, wide for a low Vdsat (0.19 V at ff)
+xm5a  o1a vcp la vdd sg13_lv_pmos w=48u l=0.3u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u
+xm5b  o1b vcp lb vdd sg13_lv_pmos w=48u l=0.3u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u
+* pmos loads: 20 uA each, all of it under CMFB control (gate pd); L = 0.3 um keeps the pd node
+* small, whose pole sets the CMFB margin
+xm6a  la pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
+xm6b  lb pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
+* CMFB mirror: mcm (gate cmfb) sinks 20 uA from the diode mpd, 1:1 into each m6. mcm is wide
+* (weak inversion) and 4.75 x mn4 at the same L, which holds the output CM within 7 mV of vcmo at
+* tt, ss and ff
+xmpd  pd pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
 xmcc  pd vcn pdc vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcm  pdc cmfb vss vss sg13_lv_nmos w=19.5u l=1u ng=4 as=5.44p ad=5.44p ps=33u pd=33u
+xmcm  pdc cmfb vss vss sg13_lv_nmos w=19u l=1u ng=4 as=4.84p ad=4.84p ps=30.5u pd=30.5u
 
-* ---- stage 2: 120 uA per side; gm7 about 1.2 mS at ss puts the output pole near 2.5 x crossover
-* pmos common source, L = 0.2 um: gain over ro, Cgs small enough for the out1 pole
-xm7a  outp o1a vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=6.8p ad=6.8p ps=50u pd=50u
-xm7b  outn o1b vdd vdd sg13_lv_pmos w=40u l=0.2u ng=8 as=6.8p ad=6.8p ps=50u pd=50u
+* STAGE 2
+* pmos common source, 180 uA at tt: 18 um is narrow enough to raise Vsg at ff for the stage-1
+* pmos stack (53 mV left on m5) and wide enough for 59 mV of Vsd - Vdsat at ss with the output at
+* 0.85 V
+xm7a  outp o1a vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
+xm7b  outn o1b vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
 * nmos loads: 12 x mn0; Vds >= 0.35 V at the lowest output
-xm8a  outp vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.08p ad=4.08p ps=32u pd=32u
-xm8b  outn vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=4.08p ad=4.08p ps=32u pd=32u
-* Miller compensation: 0.6 pF (20 um x 20 um) sets gm1/Cc for 40 MHz loop crossover at beta 0.45;
-* rppd 1 um x 8 um (about 2 kohm) moves the zero into the left half-plane near the output pole
+xm8a  outp vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xm8b  outn vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+* Miller compensation: 0.6 pF (20 um x 20 um); rppd 1 um x 8 um (about 2 kohm) moves the zero into
+* the left half-plane near the output pole
 xcca  o1a ca cap_cmim w=20u l=20u
 xrza  ca outp vss rppd w=1u l=8u b=0
 xccb  o1b cb cap_cmim w=20u l=20u
 xrzb  cb outn vss rppd w=1u l=8u b=0
 
-* ---- SC CMFB: sense caps 96 fF (8 um square), refresh caps 38 fF (5 um square): 0.15 pF per
+* SC CMFB
+* sense caps 96 fF (8 um square), refresh caps 38 fF (5 um square): 0.15 pF per
 * output with the switch junctions. Mid-rail switches (vcmo, outputs) are transmission gates:
 * they only refresh 38 fF in 50 ns, so even 50 kohm at ss settles them (tau 2 ns).
 xccp  outp cmfb cap_cmim w=8u l=8u
