@@ -31,20 +31,22 @@ build/logic/recombine_tb.vvp: rtl/recombine.sv benches/recombine_tb.sv
 typ: logic
 	signoff sim $(CONFIG) convert --corner tt
 
-# the same at the slow and fast corners, and the mismatch benches
-# (ADC_LONG_RUNS=1: the whole-converter benches also run at ss, which CI leaves out for time)
+# the same at the slow and fast corners
 corners: logic
-	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner ss
-	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner ff
+	signoff sim $(CONFIG) convert --corner ss,ff --out build/corners
 
+# mismatch: comparator offset, supply ripple, and the whole converter on mismatch samples with
+# their own test-mode weights
 mc: logic
-	signoff sim $(CONFIG) offset --corner tt --samples 30
-	ADC_LONG_RUNS=1 signoff sim $(CONFIG) ripple --corner tt --samples $(SAMPLES)
-	ADC_LONG_RUNS=1 signoff sim $(CONFIG) ripple --corner ss --samples $(SAMPLES)
+	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset
+	signoff sim $(CONFIG) ripple --corner tt,ss --samples $(SAMPLES) --out build/mc/ripple
+	signoff sim benches/convert_mc.toml convert_mc --corner tt --out build/mc/convert
 
-# the tester sequence on transistors: G_A, G_B and the weight word at one corner
+# the tester sequence on transistors: the test mode at once after ready and again after twenty
+# conversions, with G_A, G_B and the weight word of each
 testmode: logic
-	ADC_LONG_RUNS=1 signoff sim $(CONFIG) convert --corner $(CORNER) | grep -E "G_A|G_B|^W|weights|record tm|W from"
+	CONVERT_PROGRAM=r5 signoff sim $(CONFIG) convert --corner $(CORNER) --out build/testmode/$(CORNER) \
+	  | grep -E "G_A|G_B|W from|r5_|record tm"
 
 # the drawn MDAC core: KLayout script, then DRC, LVS and the extracted settling row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t

@@ -3,7 +3,7 @@ offset: comparator trip points by successive approximation, decision time, suppl
 * REFN through 50 ohm, each comparator's input through 5 kohm per side at a 0.6 V common mode,
 * selv = 1. Each comparator has its own input source, so one strobe tests both.
 * Trip point: 12 steps of successive approximation over +-128 mV around the nominal threshold
-* (+-125 mV), each step one short transient: selv rises (and selo falls) at 1 ns (the mux starts on the op-amp side,
+* (+-125 mV), each step one short transient: selv rises (and selo falls) at 1 ns and selv falls just before the strobe (the mux starts on the op-amp side,
 * as in the converter), the strobe at 11 ns, q read at 13 ns. Resolution 256 mV / 2^12 = 0.06 mV.
 * A run is one mismatch sample; sources change with alter, which keeps the draw.
 * Figures:
@@ -40,9 +40,12 @@ vop   op0 0 0.6
 rop   op0 outp 1k
 ron   op0 outn 1k
 * ---- controls: source -> kit buffer -> comparators; clock through 50 ohm with 1 ns edges ----
-vsel  sel0 0 pwl(0 0 1n 0 1.1n {vdd})
+* mux: the op-amp side until 1 ns, then VIN until the gap opens it just before the strobe, as
+* clockgen's early edge does in the converter (the kick then lands on the hold capacitors alone)
+vsel  sel0 0 pwl(0 0 1n 0 1.1n {vdd} 10.8n {vdd} 10.9n 0)
+vselo selo0 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
 xbsel selv sel0 vdd 0 sg13g2_buf_2
-xbselo selo selv vdd 0 sg13g2_inv_2
+xbselo selo selo0 vdd 0 sg13g2_buf_2
 * first rise at 10.5 ns (50 % at 11 ns); 10 MHz afterwards for the supply-current run
 vclk  clk0 0 pulse(0 {vdd} 10.5n 1n 1n 49n 100n)
 rclk  clk0 clk1 50

@@ -19,7 +19,7 @@
 * capw (cstb & !g) is the decision capture window, which closes as the DAC switches close.
 * The CMFB refresh phases ck1 (clock high) and ck2 (clock low) run in every state, separated by
 * the same RC gap. selv and selo are the comparators' mux selects: msel from the sequencer,
-* each side on only while g is high.
+* each side on only while ge is high.
 * All gates are kit standard cells at transistor level, with no storage.
 *
 .subckt clockgen clk trk sel msel
@@ -85,8 +85,9 @@ xk2 ck2 ck ckd vdd vss sg13g2_nor2_1
 xk3 ck1b ck1 vdd vss sg13g2_inv_1
 xk4 ck2b ck2 vdd vss sg13g2_inv_1
 
-* comparator input mux: msel from the sequencer, gated by the phase gate so that both sides open
-* in the gap after every rising edge and their boost capacitors recharge each period
-xm0 selv msel g vdd vss sg13g2_and2_1
-xm1 selo msel gn vdd vss sg13g2_nor2_1
+* comparator input mux: msel from the sequencer, gated by the early edge so that both sides open
+* in every gap, and their boost capacitors recharge each period. Gated by g the mux opened 0.4 ns
+* into the evaluation at ss and moved the high trip point by +12 to +16 mV.
+xm0 selv msel ge vdd vss sg13g2_and2_1
+xm1 selo msel gen vdd vss sg13g2_nor2_1
 .ends clockgen

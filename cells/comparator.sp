@@ -36,16 +36,17 @@ xswon outn gn selo selob vdd vss bootswitch
 * 25 fF) dropped 100-150 mV while the taps did not, and the input pair then integrated at a lower
 * overdrive than the threshold pair: the trip point moved outward by more than 100 mV. 10 um x
 * 10 um cap_cmim (150 fF) a side: kick of about 10 mV, trip +13 / -8 mV off; settling behind
-* 5 kohm + R_on: 1.2 ns. The op-amp sees this 170 fF a side behind R_on while sel = 0.
+* 5 kohm + R_on: 1.2 ns. The op-amp sees this 170 fF a side behind R_on while selo = 1.
 xchp gp vss cap_cmim w=10u l=10u
 xchn gn vss cap_cmim w=10u l=10u
 * kick compensation: a dummy nmos on each gate with source and drain on clk. While clk = 0 its
 * channel is on and holds about the charge that the input device's channel (in saturation, 2/3 of
 * Cox W L) takes when the tail fires; clk rising empties it back into the gate as the input device
-* fills, and the reverse at reset. With them the trip points sit within 1.1 mV of +-125 mV at
-* tt, ss and ff (no mismatch).
-xmdp  clk gp clk vss sg13_lv_nmos w=0.8u l=0.6u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
-xmdn  clk gn clk vss sg13_lv_nmos w=0.8u l=0.6u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* fills, and the reverse at reset. The mux is open at the strobe, so the hold capacitors take the
+* whole kick: 0.8 um left the trips 12.5 mV outward, 1.4 um +3.7 mV and 1.8 um -2.0 mV (tt); at
+* 1.6 um they sit within 0.9 mV of +-125 mV at tt, ss and ff (offset bench, no mismatch).
+xmdp  clk gp clk vss sg13_lv_nmos w=1.6u l=0.6u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xmdn  clk gn clk vss sg13_lv_nmos w=1.6u l=0.6u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u
 
 * ---- StrongARM core ----
 * tail: 2 um x 0.13 um: pulls the common source down in ~100 ps so the pairs integrate at once
