@@ -6,14 +6,46 @@ in $SIGNOFF_DIR; prints mismatch_count, checked_count and zero_count. Fails on a
 garbled file."""
 import os
 import pathlib
+import re
 import sys
-
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import convfig as cf  # noqa: E402
 
 COLS = ["upa1", "dna1", "upa2", "dna2", "upb1", "dnb1", "upb2", "dnb2", "ampa", "ampb"]
 # (up1, dn1, up2, dn2) -> DAC value; (0, 1, 1, 0) is the impossible comparator pair, a zero
 DAC = {(1, 0, 1, 0): 1, (1, 0, 0, 1): 0, (0, 1, 0, 1): -1, (0, 1, 1, 0): "10"}
+
+
+CODE = {"11": 1, "01": 0, "00": -1}
+
+
+def parse_records(text):
+    """Records '<cv|tm> LABEL PAIR FORCE c1 .. cN' of the tester into dicts (mode, label, pair,
+    force, bits); a garbled line raises ValueError."""
+    recs = []
+    for lineno, line in enumerate(text.splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        f = s.split()
+        if len(f) < 5 or f[0] not in ("cv", "tm") or f[2] not in ("A", "B"):
+            raise ValueError("record line %d is garbled: %r" % (lineno, line))
+        if f[3] not in ("-", "-1", "0", "+1"):
+            raise ValueError("record line %d has a bad force field %r" % (lineno, f[3]))
+        bits = f[4:]
+        want = 10 if f[0] == "cv" else 21
+        if len(bits) != want:
+            raise ValueError("record line %d has %d decisions, not %d" % (lineno, len(bits), want))
+        for c in bits:
+            if not re.fullmatch(r"[01]{2}", c):
+                raise ValueError("record line %d has a bad decision %r" % (lineno, c))
+        recs.append({"mode": f[0], "label": f[1], "pair": f[2], "force": f[3], "bits": bits})
+    return recs
+
+
+def decision(bits):
+    """Decision value of one comparator pair; '10' (high without low) raises ValueError."""
+    if bits not in CODE:
+        raise ValueError("impossible comparator pair %r" % (bits,))
+    return CODE[bits]
 
 
 def read_wrdata(path):
@@ -66,7 +98,7 @@ def compare(t, cols, starts, recs, vdd):
                                  % (10 + k, t0, pair))
             used = DAC.get(lv, "bad")
             rec = bits[k - 1]
-            recorded = "10" if rec == "10" else cf.decisions([rec])[0]
+            recorded = "10" if rec == "10" else decision(rec)
             checked += 1
             if used != recorded:
                 mism += 1
@@ -83,7 +115,7 @@ def main():
     if vdd <= 0:
         sys.exit("decision_post: SIGNOFF_VDD is not set")
     t, cols = read_wrdata(d / "decision.dat")
-    recs = cf.parse_records((d / "tester.rec").read_text())
+    recs = parse_records((d / "tester.rec").read_text())
     starts = [float(l.split()[-1]) for l in (d / "tester.log").read_text().splitlines()
               if l.startswith("start ")]
     checked, mism, zeros = compare(t, cols, starts, recs, vdd)

@@ -10,6 +10,9 @@ loop: MDAC differential and CMFB loop gain in both amplify states, loaded by bot
 * selected, as during an amplify phase. Noise is the closed-loop output noise of state A from 1 kHz
 * to 10 GHz referred to the stage input by G = 2; it contains the switches and not the sampled
 * kT/C.
+* The saturation margin of the op-amp devices reads device internals, which the extracted core
+* renumbers, so it is measured in headroom.sp on the schematic. Here gain_db, the op-amp's
+* low-frequency gain at full swing, shows a device that has left saturation.
 
 .param t0=200n t1=1500n t2=1600n t3=1700n t4=1800n t5=1900n
 .param h={vdd} e=0.2n cmfb0=0.3
@@ -323,7 +326,6 @@ foreach s 1 2
     set n_gain = gain_b_db
     set n_mdac_pm = mdac_pm_b_deg
     set n_ugf = ugf_b_mhz
-    set n_vdsat_margin = vdsat_margin_b_mv
     alter vta dc = 0
     alter vsa dc = $hs
     alter voa dc = 0
@@ -361,7 +363,6 @@ foreach s 1 2
     set n_gain = gain_a_db
     set n_mdac_pm = mdac_pm_a_deg
     set n_ugf = ugf_a_mhz
-    set n_vdsat_margin = vdsat_margin_a_mv
     set sp_t = $sp_1
     set sn_t = $sn_1
     set od_t = $od_1
@@ -400,35 +401,11 @@ foreach s 1 2
   let dl[2] = abs(od_o - $od_t)
   let dl[3] = abs(oc_o - $oc_t)
   let dlin_mv = vecmax(dl) * 1000
-  * saturation margin |Vds| - |Vdsat| of the op-amp's signal-path devices
-  let mg = vector(17)
-  let mg[0] = abs(@n.xdut.xop.xm0.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm0.nsg13_lv_pmos[vdss])
-  let mg[1] = abs(@n.xdut.xop.xm1a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm1a.nsg13_lv_pmos[vdss])
-  let mg[2] = abs(@n.xdut.xop.xm1b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm1b.nsg13_lv_pmos[vdss])
-  let mg[3] = abs(@n.xdut.xop.xm3a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm3a.nsg13_lv_nmos[vdss])
-  let mg[4] = abs(@n.xdut.xop.xm3b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm3b.nsg13_lv_nmos[vdss])
-  let mg[5] = abs(@n.xdut.xop.xm4a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm4a.nsg13_lv_nmos[vdss])
-  let mg[6] = abs(@n.xdut.xop.xm4b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm4b.nsg13_lv_nmos[vdss])
-  let mg[7] = abs(@n.xdut.xop.xm5a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm5a.nsg13_lv_pmos[vdss])
-  let mg[8] = abs(@n.xdut.xop.xm5b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm5b.nsg13_lv_pmos[vdss])
-  let mg[9] = abs(@n.xdut.xop.xm6a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm6a.nsg13_lv_pmos[vdss])
-  let mg[10] = abs(@n.xdut.xop.xm6b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm6b.nsg13_lv_pmos[vdss])
-  let mg[11] = abs(@n.xdut.xop.xm7a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm7a.nsg13_lv_pmos[vdss])
-  let mg[12] = abs(@n.xdut.xop.xm7b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xop.xm7b.nsg13_lv_pmos[vdss])
-  let mg[13] = abs(@n.xdut.xop.xm8a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm8a.nsg13_lv_nmos[vdss])
-  let mg[14] = abs(@n.xdut.xop.xm8b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xm8b.nsg13_lv_nmos[vdss])
-  let mg[15] = abs(@n.xdut.xop.xmcm.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xmcm.nsg13_lv_nmos[vdss])
-  let mg[16] = abs(@n.xdut.xop.xmcc.nsg13_lv_nmos[vds]) - abs(@n.xdut.xop.xmcc.nsg13_lv_nmos[vdss])
-  let vdsat_margin_mv = vecmin(mg) * 1000
-  set mg_$s = "$&vdsat_margin_mv"
-  * order: m0 m1a m1b m3a m3b m4a m4b m5a m5b m6a m6b m7a m7b m8a m8b mcm mcc
-  print mg
   echo "op: summing nodes $&sp_o $&sn_o, output diff $&od_o cm $&oc_o"
   echo "transient: summing nodes $sp_t $sn_t, output diff $od_t cm $oc_t"
   echo "$n_dsum = $&dsum_mv"
   echo "$n_doc = $&doc_mv"
   echo "$n_dlin = $&dlin_mv"
-  echo "$n_vdsat_margin = $&vdsat_margin_mv"
   let bad = 0
   if abs(dsum_mv) > 10
     echo "loop: summing-node CM $&dsum_mv mV from VCMI"
@@ -440,10 +417,6 @@ foreach s 1 2
   end
   if (dlin_mv > 10) and ($nominal = 0)
     echo "loop: linearised point $&dlin_mv mV from the transient's"
-    let bad = 1
-  end
-  if vdsat_margin_mv < 0
-    echo "loop: a signal-path device is out of saturation"
     let bad = 1
   end
   if bad > 0
@@ -539,6 +512,7 @@ foreach s 1 2
   let fccm = fcc / 1e6
   set pm_$s = "$&pm"
   set pmc_$s = "$&pmc"
+  set ga_$s = "$&adb"
   echo "$n_mdac_pm = $&pm"
   echo "$n_cmfb_pm = $&pmc"
   echo "$n_loop_gain = $&gdb"
@@ -562,11 +536,11 @@ let mdac_pm_deg = vecmin(pl)
 let pl[0] = $pmc_1
 let pl[1] = $pmc_2
 let cmfb_pm_deg = vecmin(pl)
-let pl[0] = $mg_1
-let pl[1] = $mg_2
-let vdsat_margin_mv = vecmin(pl)
+let pl[0] = $ga_1
+let pl[1] = $ga_2
+let gain_db = vecmin(pl)
 echo "mdac_pm_deg = $&mdac_pm_deg"
 echo "cmfb_pm_deg = $&cmfb_pm_deg"
-echo "vdsat_margin_mv = $&vdsat_margin_mv"
+echo "gain_db = $&gain_db"
 .endc
 .end

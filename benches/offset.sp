@@ -1,17 +1,11 @@
 offset: comparator trip points by successive approximation, decision time, supply current
-* Both comparators (hi: thp = thh, thn = thl; lo: thp = thl, thn = thh) on the refladder, REFP and
-* REFN through 50 ohm, each comparator's input through 5 kohm per side at a 0.6 V common mode,
-* selv = 1. Each comparator has its own input source, so one strobe tests both.
-* Trip point: 12 steps of successive approximation over +-128 mV around the nominal threshold
-* (+-125 mV), each step one short transient: selv rises (and selo falls) at 1 ns and selv falls just before the strobe (the mux starts on the op-amp side,
-* as in the converter), the strobe at 11 ns, q read at 13 ns. Resolution 256 mV / 2^12 = 0.06 mV.
-* A run is one mismatch sample; sources change with alter, which keeps the draw.
-* Figures:
-*   pos_mv   trip of hi - (+125 mV)      neg_mv   trip of lo - (-125 mV)     (signed, mV)
-*   tdec_ns  clk (50 %) to valid (50 %) of hi at its trip +- 10 mV, the slower of the two
-*   idd_ua   both comparators' supply current, clocked at 10 MHz (input 0 V differential)
-*   thh_mv thl_mv vcmo_mv  ladder taps against their nominal values (mV)
-*   tap_kick_mv  largest move of thh or thl during the 10 MHz strobes, against its average
+
+* Both comparators on the ladder, each with its own input source through 5 kohm a side at 0.6 V
+* common mode. Trip point: ten steps of successive approximation over +-128 mV around +-125 mV
+* (0.25 mV), one short transient a step, the mux opened just before the strobe as in the
+* converter. One run is one mismatch sample; alter keeps the draw.
+* pos_mv, neg_mv: trip minus +125 mV (hi) and -125 mV (lo); tdec_ns: clock to valid of hi at its
+* trip +-10 mV; idd_ua: both comparators at 10 MHz; thh_mv, thl_mv, vcmo_mv, tap_kick_mv: ladder.
 
 * ---- supplies: VDD through 0.5 ohm; the comparators' supply through an ammeter ----
 vsup  vdd0 0 {vdd}
@@ -76,7 +70,7 @@ let lol = -0.125 - 0.128
 let hil = -0.125 + 0.128
 let k = 0
 let nbad = 0
-while k lt 12
+while k lt 10
   let mh = (loh + hih) / 2
   let ml = (lol + hil) / 2
   let a = 0.6 + mh/2

@@ -31,8 +31,13 @@ module tester_top #(
   logic start = 1'b0, tm = 1'b0, tm_pair = 1'b0, tm_side = 1'b0;
   logic sdo_h, sdo_l, sdv, sdf, sdl, sdp, tmb;
 
+  // The sequencer's reset only acts on an edge. A deck that resumes from a power-up state starts
+  // with rst_n already low, so this copy falls at time 0 and resets it at once.
+  logic seq_rst_n = 1'b1;
+  always_comb seq_rst_n = rst_n;
+
   sequencer #(.READY_CYCLES(READY_CYCLES)) u_seq (
-    .clk, .rst_n, .start, .tm, .tm_pair, .tm_side, .d_h, .d_m,
+    .clk, .rst_n(seq_rst_n), .start, .tm, .tm_pair, .tm_side, .d_h, .d_m,
     .ready, .trk, .sel, .msel, .nfrc, .fh_n, .fm_n,
     .sdo_h, .sdo_l, .sdv, .sdf, .sdl, .sdp, .tmb
   );

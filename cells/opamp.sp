@@ -18,8 +18,10 @@ xmn2  nb1 vcn vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.17p ad=0.17p ps=1.68u
 * Vsg(m7) over the corners. A fixed stack from VDD gave m6 all the corner spread and left m5 in
 * triode at ff.
 xmn3  vcp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* m7 replica at a fourteenth of m7's current density, so r7 sits above out1: sets m5's share
-xmr7  r7 r7 vdd vdd sg13_lv_pmos w=14u l=0.2u ng=1 as=4.76p ad=4.76p ps=28.7u pd=28.7u
+* m7 replica: m7's size and fingers at 10 uA, an eighteenth of m7's density, so r7 sits above
+* out1 and sets m5's share. Keep its fingers at m7's 2.25 um, because a single finger over
+* about 10 um has a much higher |Vth| in this model and would not track m7.
+xmr7  r7 r7 vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=4.1p ad=3.42p ps=26.1u pd=21u
 * level shift, weak inversion at 10 uA
 xmnd  r7 r7 vcp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 5 uA into the CMFB reference diode vbcm at the density of mcm; separate from vbn so that the

@@ -1,5 +1,4 @@
 import os
-import sys
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -12,7 +11,8 @@ upb2_b dnb2 dnb2_b ck1 ck1b ck2 ck2b ibias vdd vss""".split()
 # NETLIST
 
 # Sizes and nets are read from the cells, so a resized device is drawn as the file has it; a device
-# that no row below names stops the script.
+# that no row below names stops the script. Failures raise: sys.exit inside klayout -zz ends with
+# status 0 and prints nothing.
 
 def value(text, params):
     text = text.strip("{}")
@@ -135,7 +135,8 @@ def mos(name, x, y, row, nets=None, w=None, ng=None):
     # gate bar, contacted left of the active
     gates = shapes_of(cell, "poly")
     lane = x - 0.45
-    bar = y + finger + 0.28
+    # on the 5 nm grid also for fingers such as 22 um / 6
+    bar = y + round((finger + 0.28) / 0.005) * 0.005
     rect("poly", lane - 0.15, bar - 0.15, x + gates[-1][2], bar + 0.15)
     cut("cont", lane, bar, 0.16)
     rect("m1", lane - 0.145, bar - 0.17, lane + 0.145, bar + 0.17)
@@ -208,25 +209,29 @@ def dummy(name, kind):
     return (name, {"nets": [rail] * 4, "w": spec["w"] / spec["ng"], "ng": 1})
 
 
-# matched pairs as halves in ABBA
+# matched pairs in ABBA, repeated for wide pairs (ABBAABBA for four pieces)
 def interleave(a, b, pieces=2):
-    ha = (a, {"w": devices[a]["w"] / pieces, "ng": max(1, devices[a]["ng"] // pieces)})
-    hb = (b, {"w": devices[b]["w"] / pieces, "ng": max(1, devices[b]["ng"] // pieces)})
-    return [ha, hb, hb, ha]
+    for name in (a, b):
+        if devices[name]["ng"] % pieces:
+            raise ValueError("%s: %d fingers do not split in %d" % (name, devices[name]["ng"], pieces))
+    ha = (a, {"w": devices[a]["w"] / pieces, "ng": devices[a]["ng"] // pieces})
+    hb = (b, {"w": devices[b]["w"] / pieces, "ng": devices[b]["ng"] // pieces})
+    return [ha, hb, hb, ha] * (pieces // 2)
 
 
 # CAPACITORS
 
-# bottom plate (Metal5) from x to x + side + 1.2; both plates tab out to the right
-def capacitor(top_net, bottom_net, x, y, side, gap_x, row):
-    cell = pcell("cmim", {"w": "%.3fu" % side, "l": "%.3fu" % side}, x + 0.6, y + 0.6)
-    plate = side + 1.2
+# bottom plate (Metal5) from x to x + w + 1.2; both plates tab out to the right
+def capacitor(top_net, bottom_net, x, y, w, l, gap_x, row):
+    cell = pcell("cmim", {"w": "%.3fu" % w, "l": "%.3fu" % l}, x + 0.6, y + 0.6)
+    plate = w + 1.2
     # TopMetal1 inset grows with the PCell size
     _, _, plate_edge, plate_top = shapes_of(cell, "tm1")[0]
     plate_edge += x + 0.6
     right = x + plate
     x_top, x_bottom = gap_x[top_net], gap_x[bottom_net]
-    ytab = y + 0.6 + plate_top - 1.94
+    # a short plate keeps the top tab clear of the bottom tab on Metal5
+    ytab = max(y + 0.6 + plate_top - 1.94, y + 0.9)
     ytv = ytab + 0.82
     rect("tm1", plate_edge - 0.2, ytab, right + 1.19, ytab + 1.64)
     cut("tv1", right + 0.56, ytv, 0.42)
@@ -243,11 +248,10 @@ def cap_row(row, x, y, names):
     height = 0.0
     for name in names:
         spec = devices[name]
-        side = spec["w"]
-        right = x + side + 1.2
+        right = x + spec["w"] + 1.2
         t, b = spec["nets"]
-        capacitor(t, b, x, y, side, {t: right + 1.2, b: right + 1.7}, row)
-        height = max(height, side + 1.2)
+        capacitor(t, b, x, y, spec["w"], spec["l"], {t: right + 1.2, b: right + 1.7}, row)
+        height = max(height, spec["l"] + 1.2)
         x = right + 2.3
     rows.append(dict(row=row, y=y, top=y + height, kind="c"))
     return x
@@ -283,7 +287,7 @@ def cap_array(row, x, y):
         right = cx + PLATE
         gap_x = {net: right + 1.2 + 1.0 * i for i, net in enumerate(nets)}
         for r, t, b in units:
-            capacitor(t, b, cx, y + (5 - r) * pitch_y, UNIT, gap_x, row)
+            capacitor(t, b, cx, y + (5 - r) * pitch_y, UNIT, UNIT, gap_x, row)
         # vss between the drops: top plates otherwise couple to the other pair's bottoms
         for i in range(len(nets) - 1):
             drops.append((row, "vss", right + 1.7 + 1.0 * i, y + 6 * pitch_y - 1.0, "m4"))
@@ -301,14 +305,16 @@ for s in SIDES:
                    ("xmo%s1" % s,), ("xmo%s2" % s,), ("xmf" + s,), ("xdn%s1" % s,), ("xdn%s2" % s,)]
 
 op = lambda n: "xop_" + n
-opamp_p = ([dummy(op("xm1a"), "p")] + interleave(op("xm1a"), op("xm1b")) + [dummy(op("xm1a"), "p")]
-           + [(op("xm0"),)] + interleave(op("xm5a"), op("xm5b")) + interleave(op("xm6a"), op("xm6b"))
-           + [dummy(op("xm7a"), "p")] + interleave(op("xm7a"), op("xm7b")) + [dummy(op("xm7a"), "p")]
-           + [(op(n),) for n in ("xmb0", "xmb1", "xmb2", "xmb3", "xmpd", "xmp2", "xs1pp", "xs1np",
-                                 "xs2pp", "xs2np", "xmp1")])
+# the m7 replica sits between the two m7 groups, at m7's finger width
+opamp_p = ([dummy(op("xm1a"), "p")] + interleave(op("xm1a"), op("xm1b"), 4) + [dummy(op("xm1a"), "p")]
+           + [(op("xm0"),)] + interleave(op("xm5a"), op("xm5b"), 4) + interleave(op("xm6a"), op("xm6b"))
+           + [dummy(op("xm7a"), "p")] + interleave(op("xm7a"), op("xm7b"))[:2] + [(op("xmr7"),)]
+           + interleave(op("xm7a"), op("xm7b"))[2:] + [dummy(op("xm7a"), "p")]
+           + [(op(n),) for n in ("xmb0", "xmb1", "xmb2", "xmb3", "xmpd", "xs1pp", "xs1np",
+                                 "xs2pp", "xs2np")])
 opamp_n = ([dummy(op("xm3a"), "n")] + interleave(op("xm3a"), op("xm3b")) + interleave(op("xm4a"), op("xm4b"))
            + interleave(op("xm8a"), op("xm8b")) + [dummy(op("xm8a"), "n")]
-           + [(op(n),) for n in ("xmn0", "xmn1", "xmn2", "xmn3", "xmcr", "xmn4", "xmcc", "xmcm",
+           + [(op(n),) for n in ("xmn0", "xmn1", "xmn2", "xmn3", "xmnd", "xmcr", "xmn4", "xmcc", "xmcm",
                                  "xs1pn", "xs1nn", "xs1pb", "xs1nb", "xs2pn", "xs2nn", "xs2pb", "xs2nb")]
            + [(op("xrza"),), (op("xrzb"),)])
 opamp_c = [op(n) for n in ("xcca", "xccb", "xccp", "xccn", "xccg", "xcsp", "xcsn")]
@@ -329,7 +335,7 @@ placed = {n for row in (switch_row, opamp_p, opamp_n, boost_p, boost_n) for n, *
 placed |= {"x" + n for line in ARRAY for n in line} | set(opamp_c) | set(boost_c)
 missing = set(devices) - placed
 if missing:
-    sys.exit("devices not placed: %s" % sorted(missing))
+    raise RuntimeError("devices not placed: %s" % sorted(missing))
 
 
 PITCH = {"array": 1.0}
@@ -358,7 +364,7 @@ for row, kind, items in plan:
     if kind == "c" and items is None:
         cap_array(row, 0.0, 0.0)
     elif kind == "c":
-        cap_row(row, 2.0, y - max(devices[n]["w"] for n in items) - 1.2 - 1.5, items)
+        cap_row(row, 2.0, y - max(devices[n]["l"] for n in items) - 1.2 - 1.5, items)
     else:
         device_row(row, 0.0, y - max(finger(i) for i in items) - 0.6 - 1.5, items, kind)
     y = rows[-1]["y"] - 0.8 - channel_depth(row)
@@ -371,6 +377,7 @@ for row, body, x0, x1 in wells:
 
 # CHANNELS
 
+CLOCKS = ("ck1", "ck1b", "ck2", "ck2b")
 tracks = {}      # (row, net) -> [y, x0, x1]
 for info in rows:
     row = info["row"]
@@ -378,6 +385,9 @@ for info in rows:
     for r, net, x, *_ in drops:
         if r == row and net not in order:
             order.append(net)
+    # Clock tracks go nearest the row, ahead of the rail. A clock gate drop that ran down the
+    # whole channel beside the CMFB switches' drops put 1 to 2 fF on the sense nodes.
+    order = [n for n in order if n in CLOCKS] + [n for n in order if n not in CLOCKS]
     y0 = info["y"] - (1.2 if info["kind"] != "c" else 0.8)
     for i, net in enumerate(order):
         xs = [x for r, n, x, *_ in drops if r == row and n == net]
@@ -410,7 +420,7 @@ for net in nets:
         if x >= 0.5 and all(abs(x - xo) >= 0.5 or high < y0 - 0.3 or low > y1 + 0.3 for xo, y0, y1 in m4_used):
             break
     else:
-        sys.exit("no free Metal4 column for %s" % net)
+        raise RuntimeError("no free Metal4 column for %s" % net)
     m4_used.append((x, low, high))
     rect("m4", x - 0.1, low, x + 0.1, high)
     for track, _ in present:

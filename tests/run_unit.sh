@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# Unit tests of the project's own code: the bench measurements (Python), the tester's weight
-# procedure and the recombination adder (tests/all.tcl: tcltest, which also runs the adder's
-# self-checking Icarus bench) and the logic's
+# Unit tests of the project's own code: the decision bench's comparison (Python), the Tcl suites
+# (tests/all.tcl: the whole-converter benches' measurements and decks, the tester's weight
+# procedure and the recombination adder with its self-checking Icarus bench) and the logic's
 # synthesis read (Yosys). Prints one line per suite and a total line; exits non-zero on a failure
 # or on a suite that could not run.
 set -u
@@ -28,8 +28,8 @@ suite() {   # name, then the command; the command prints 'N passed, N failed' as
   if [ "$rc" -ne 0 ] && [ "$f" -eq 0 ]; then broken=$((broken + 1)); fi
 }
 
-suite measurements python3 tests/run_py_tests.py
-suite weight tclsh tests/all.tcl
+suite decision python3 tests/run_py_tests.py
+suite tcl tclsh tests/all.tcl
 suite synth bash tests/synth_check.sh
 
 echo "unit tests: $passed passed, $failed failed"

@@ -1,5 +1,5 @@
-"""Tests of the decision bench's comparison (benches/decision_post.py) and of the whole-converter
-schedule (benches/adcrun.py): known answers, a mismatch in each direction, garbled inputs."""
+"""Tests of the decision bench's comparison and record reading (benches/decision_post.py): known
+answers, a mismatch in each direction, garbled inputs."""
 import os
 import pathlib
 import sys
@@ -7,7 +7,6 @@ import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import adcrun  # noqa: E402
 import decision_post as dp  # noqa: E402
 
 VDD = 1.2
@@ -96,28 +95,26 @@ class Compare(unittest.TestCase):
         self.assertEqual(dp.at([0.0, 1.0, 2.0], [5.0, 6.0, 7.0], 1.5), 6.0)
 
 
-class Schedule(unittest.TestCase):
-    def test_known_times(self):
-        prog = [("cv", "d", 0.0, None), ("tp", "t", 0.1, "A +"), ("cv", "x", 0.2, None)]
-        t_ready, starts, tstop = adcrun.schedule(prog)
-        # reset at 1220 ns: first falling edge after it at 1300.5 ns; ready at the 60th
-        self.assertAlmostEqual(t_ready, 1300.5 + 59 * 100.0)
-        self.assertAlmostEqual(starts[0], t_ready + 100.0)
-        self.assertAlmostEqual(starts[1] - starts[0], 2000.0)     # a normal conversion
-        self.assertAlmostEqual(starts[2] - starts[1], 6200.0)     # a test pair, 2 x 31 phases
-        self.assertAlmostEqual(tstop, starts[2] + 2000.0 + 60.0)
+class Records(unittest.TestCase):
+    good = ("# comment\n"
+            "cv in1 A - 11 01 00 01 01 01 01 01 01 01\n"
+            "tm t B +1 " + " ".join(["11"] + ["01"] * 20) + "\n")
 
-    def test_inputs_change_between_conversions(self):
-        prog = [("cv", "d", 0.1, None), ("cv", "a", 0.1, None), ("cv", "b", -0.2, None)]
-        _r, starts, _s = adcrun.schedule(prog)
-        p, n = adcrun.vin_pwl(prog, starts)
-        pts = [float(x.rstrip("n")) for x in p.split()[0::2]]
-        vals = [float(x) for x in p.split()[1::2]]
-        # held at 0.65 V, then stepped to 0.5 V from phase 12 of the conversion before
-        self.assertEqual(vals[0], 0.65)
-        self.assertEqual(vals[-1], 0.5)
-        self.assertAlmostEqual(pts[1], starts[1] + 50.0 + 1100.0)
-        self.assertEqual([float(x) for x in n.split()[1::2]][-1], 0.7)
+    def test_parse(self):
+        r = dp.parse_records(self.good)
+        self.assertEqual(len(r), 2)
+        self.assertEqual([dp.decision(c) for c in r[0]["bits"][:3]], [1, 0, -1])
+        self.assertEqual((r[1]["pair"], r[1]["force"]), ("B", "+1"))
+
+    def test_garbled(self):
+        for bad in ("cv in1 A - 11 01\n",
+                    "cv in1 C - " + " ".join(["01"] * 10) + "\n",
+                    "cv in1 A - " + " ".join(["0x"] * 10) + "\n",
+                    "xx in1 A - " + " ".join(["01"] * 10) + "\n"):
+            with self.assertRaises(ValueError):
+                dp.parse_records(bad)
+        with self.assertRaises(ValueError):
+            dp.decision("10")
 
 
 if __name__ == "__main__":

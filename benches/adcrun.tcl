@@ -1,0 +1,626 @@
+namespace eval adcrun {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # SIMULATION SETTINGS
+    # Gear integration, because the trapezoidal rule rang on the stiff cap_cmim series nodes.
+    # xtrtol=7 restores the truncation tolerance that XSPICE bridges lower to 1, which doubled the
+    # Newton iterations for no accuracy these decks need.
+    # KLU factors these matrices about four times faster than the default solver.
+    variable options "method=gear reltol=1e-3 xtrtol=7 klu"
+    variable tstep 1n
+    variable tmax 1n
+    # Breakpoints every 0.25 ns for 5 ns after each clock edge, on a node of its own, where the
+    # phase edges, boosted gates and strobes switch. Without it Newton stopped there with
+    # "timestep too small".
+    variable grid_step 0.25
+    variable grid_span 5.0
+
+    # TIMING (ns)
+    variable period 100.0
+    variable length {cv 20 tp 62}
+    variable ramp 1000.0
+    variable power_reset 1220.0
+    variable power_clock 50.0       ;# delay of the first rising clock edge
+    variable resume_reset 40.0
+    variable resume_clock 30.0
+    variable resume_cycles 4        ;# power-up wait of the tester image of the resumed decks
+    variable quick_cycles 20        ;# power-up wait of the ripple bench's mismatch samples
+    variable hand_phase 20.0        ;# hand-off instant within the period: clock low, before it rises
+    variable store 2.0              ;# stored window at the end of the power-up deck
+    variable tail 60.0
+    variable deck_timeout 4800      ;# seconds, a deck still running then is a failure
+    variable held_limit 0.002       ;# volts a resumed deck may start off the power-up state
+}
+
+proc adcrun::fail {message} {
+    return -code error -errorcode {ADCRUN} $message
+}
+
+proc adcrun::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (run this through signoff)"
+    }
+    return $::env($name)
+}
+
+proc adcrun::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc adcrun::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc adcrun::read_inputs {path} {
+    set values {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim [lindex [split $line #] 0]]
+        if {$line eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 1]]} {
+            fail "bad line in $path: '$line'"
+        }
+        dict set values {*}$fields
+    }
+    foreach key {in1 in2 in3 in4 in5 in6 in7 in8 tmp} {
+        if {![dict exists $values $key]} {
+            fail "$path has no input $key"
+        }
+    }
+    return $values
+}
+
+# SCHEDULE
+
+# A program is a list of {kind label vin pair}: kind cv or tp, pair "A +" for a test pair.
+# Start is power (supply ramp, the product's wait) or resume (from a power-up state).
+proc adcrun::timing {start} {
+    variable power_reset
+    variable power_clock
+    variable resume_reset
+    variable resume_clock
+    variable resume_cycles
+    variable quick_cycles
+    switch -- $start {
+        power   { return [list $power_reset $power_clock [ready_cycles]] }
+        resume  { return [list $resume_reset $resume_clock $resume_cycles] }
+        quick   { return [list $power_reset $power_clock $quick_cycles] }
+        default { fail "unknown start '$start'" }
+    }
+}
+
+# {ready starts end}: ready rises at the wait's last falling edge after reset, the first
+# conversion starts one period later, and conversions follow back to back
+proc adcrun::schedule {program start} {
+    variable period
+    variable length
+    lassign [timing $start] reset clock cycles
+    set fall0 [expr {$clock + 50.5}]
+    set first [expr {$fall0 + $period * max(0, int(ceil(($reset + 1.0 - $fall0) / $period)))}]
+    set ready [expr {$first + $period * ($cycles - 1)}]
+    set t [expr {$ready + $period}]
+    set starts {}
+    foreach step $program {
+        set kind [lindex $step 0]
+        if {![dict exists $length $kind]} {
+            fail "unknown conversion kind '$kind'"
+        }
+        lappend starts $t
+        set t [expr {$t + [dict get $length $kind] * $period}]
+    }
+    return [list $ready $starts $t]
+}
+
+# End of a power-up deck: the first hand-off instant a period after the last record
+proc adcrun::hand_off_time {end} {
+    variable period
+    variable hand_phase
+    return [expr {$period * ceil(($end + $period - $hand_phase) / $period) + $hand_phase}]
+}
+
+# Start times that tester.log must show: test pairs start twice
+proc adcrun::logged_starts {program starts} {
+    variable period
+    set want {}
+    foreach step $program t $starts {
+        lappend want [expr {$t + 0.2}]
+        if {[lindex $step 0] eq "tp"} {
+            lappend want [expr {$t + 0.2 + 31 * $period}]
+        }
+    }
+    return $want
+}
+
+# STIMULUS
+
+proc adcrun::points {pairs} {
+    set text {}
+    foreach {t v} $pairs {
+        lappend text [format "%.3fn %.6f" $t $v]
+    }
+    return [join $text]
+}
+
+# Held inputs: each changes from phase 12 of the last conversion of the step before it, with a
+# 10 ns edge; a resumed deck starts at the level the power-up deck ended with
+proc adcrun::vin_pwl {program starts initial {vcm 0.6}} {
+    variable period
+    set last_conversion {cv 0 tp 31}
+    set plus [list 0.0 [expr {$vcm + $initial / 2.0}]]
+    set minus [list 0.0 [expr {$vcm - $initial / 2.0}]]
+    set last $initial
+    set j 0
+    foreach step $program t $starts {
+        set vin [lindex $step 2]
+        if {$vin != $last} {
+            if {$j == 0} {
+                set t0 10.0
+            } else {
+                set before [lindex $program [expr {$j - 1}] 0]
+                set t0 [expr {[lindex $starts [expr {$j - 1}]] + 50.0 \
+                    + ([dict get $last_conversion $before] + 11) * $period}]
+            }
+            lappend plus $t0 [expr {$vcm + $last / 2.0}] [expr {$t0 + 10.0}] [expr {$vcm + $vin / 2.0}]
+            lappend minus $t0 [expr {$vcm - $last / 2.0}] [expr {$t0 + 10.0}] [expr {$vcm - $vin / 2.0}]
+            set last $vin
+        }
+        incr j
+    }
+    return [list [points $plus] [points $minus]]
+}
+
+# One period of the time grid, bursts after both clock edges; clock is the rising edge's delay
+proc adcrun::grid_pwl {clock} {
+    variable period
+    variable grid_step
+    variable grid_span
+    set bursts [lsort -real [list [expr {fmod($clock, $period)}] \
+                                  [expr {fmod($clock + $period / 2, $period)}]]]
+    set pairs {0.0 0}
+    foreach burst $bursts {
+        set level 0
+        for {set t $burst} {$t <= $burst + $grid_span + 1e-9} {set t [expr {$t + $grid_step}]} {
+            if {$t > [lindex $pairs end-1] + 1e-9} {
+                lappend pairs $t [expr {$level ? 0.001 : 0}]
+            }
+            set level [expr {!$level}]
+        }
+    }
+    lappend pairs $period 0
+    set text {}
+    foreach {t v} $pairs {
+        lappend text [format "%gn %g" $t $v]
+    }
+    return [join $text]
+}
+
+# TESTER
+
+proc adcrun::ready_cycles {} {
+    variable root
+    set rtl [read_file [file join $root rtl sequencer.sv]]
+    if {![regexp {parameter\s+int\s+unsigned\s+READY_CYCLES\s*=\s*(\d+)} $rtl -> cycles]} {
+        fail "READY_CYCLES not found in rtl/sequencer.sv"
+    }
+    return $cycles
+}
+
+# Tester images: the product's wait for power-up decks, short ones for resumed decks and for
+# the ripple bench's mismatch samples
+proc adcrun::build_tester {dir} {
+    variable root
+    variable resume_cycles
+    variable quick_cycles
+    set images {}
+    foreach {start cycles} [list power [ready_cycles] resume $resume_cycles quick $quick_cycles] {
+        set image [file join $dir tester_$start.vvp]
+        exec iverilog -g2012 -Ptester_top.READY_CYCLES=$cycles -o $image \
+            [file join $root benches tester_top.sv] [file join $root rtl sequencer.sv] 2>@1
+        dict set images $start $image
+    }
+    return $images
+}
+
+# DECK
+
+# Options: start (power or resume), ripple (PWL text), state (node voltages to start from),
+# store (1: keep the last nanoseconds of every node for a hand-off), initial (held input at 0)
+proc adcrun::deck_text {name program args} {
+    variable root
+    variable options
+    variable tstep
+    variable tmax
+    variable ramp
+    variable tail
+    variable store
+    set settings [dict merge {start power ripple "0 0" state {} store 0 initial {}} $args]
+    set start [dict get $settings start]
+    lassign [timing $start] reset clock
+    lassign [schedule $program $start] ready starts end
+    set vdd [env SIGNOFF_VDD]
+    set initial [dict get $settings initial]
+    if {$initial eq ""} {
+        set initial [lindex $program 0 2]
+    }
+    lassign [vin_pwl $program $starts $initial] plus minus
+
+    if {$start in {power quick}} {
+        set supply "pwl(0 0 ${ramp}n $vdd)"
+    } else {
+        set supply "pwl(0 $vdd)"
+    }
+    if {[dict get $settings store]} {
+        set stop [hand_off_time $end]
+        set tran "tran $tstep ${stop}n [expr {$stop - $store}]n $tmax"
+        set saves ""
+        set measures "set filetype=ascii\nwrite state.raw"
+    } else {
+        set stop [expr {$end + $tail}]
+        set tran "tran $tstep ${stop}n 0 $tmax"
+        set saves "save i(vsup) v(refp) v(refn) v(ready)"
+        set from [expr {[lindex $starts 0] + 50.0}]
+        set to [expr {$stop - $tail}]
+        set measures [join [list \
+            "let iavg = 0" "let vrefp = 0" "let vrpins = v(refp) - v(refn)" \
+            "meas tran iavg avg i(vsup) from=${from}n to=${to}n" \
+            "meas tran vrefp avg vrpins from=${from}n to=${to}n" \
+            "echo \"deck_idd_ua \$&iavg\"" "echo \"deck_vref_v \$&vrefp\""] \n]
+    }
+    set ic {}
+    dict for {node value} [dict get $settings state] {
+        lappend ic [format ".ic v(%s)=%.9g" $node $value]
+    }
+
+    set text "* $name: whole converter on transistors, corner [env SIGNOFF_CORNER]
+.include [env SIGNOFF_HEADER]
+.include [env SIGNOFF_NETLIST]
+.include [file join $root cells cyclic_adc.sp]
+.option $options
+
+* SUPPLY
+* VDD plus the ripple source through 0.5 ohm
+vsup vsrc0 0 $supply
+vrip vsrc vsrc0 pwl([dict get $settings ripple])
+rsup vsrc vdd 0.5
+
+* REFERENCE
+vrp refp_s 0 0.85
+vrn refn_s 0 0.35
+rrp refp_s refp 50
+rrn refn_s refn 50
+
+* HELD INPUTS
+vip vinp_s 0 pwl($plus)
+vin vinn_s 0 pwl($minus)
+rip vinp_s vinp 5k
+rin vinn_s vinn 5k
+
+* CLOCK AND TESTER RESET
+vck clk_s 0 pulse(0 $vdd ${clock}n 1n 1n 49n 100n)
+rck clk_s clk 50
+vrst rstn 0 pwl(0 0 ${reset}n 0 [expr {$reset + 1}]n $vdd)
+
+xadc vdd 0 vinp vinn refp refn clk trk sel msel nfrc fh_n fm_n dh dm cyclic_adc
+
+* TIME GRID
+vgrid grid 0 pwl([grid_pwl $clock]) r=0
+rgrid grid 0 1meg
+
+* SEQUENCER AND TESTER
+abr_in \[clk rstn dh dm\] \[d_clk d_rstn d_dh d_dm\] bridge_in
+.model bridge_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p
+aseq \[d_clk d_rstn d_dh d_dm\] \[d_trk d_sel d_msel d_nfrc d_fhn d_fmn d_ready\] seq
+.model seq d_cosim simulation=\"ivlng\" sim_args=\[\"tester.vvp\"\] delay=0.3n
+abr_out \[d_trk d_sel d_msel d_nfrc d_fhn d_fmn d_ready\] \[trk sel msel nfrc fh_n fm_n ready\] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high=$vdd t_rise=0.3n t_fall=0.3n
+"
+    if {[llength $ic]} {
+        append text "\n* STATE\n" [join $ic \n] \n
+    }
+    append text "
+.control
+set num_threads=1
+$saves
+$tran
+rusage all
+inventory
+echo \"deck_stop_ns $stop\"
+$measures
+echo \"deck_done\"
+.endc
+.end
+"
+    return [list $text [list $ready $starts $stop]]
+}
+
+# Writes deck NAME in its own folder with its tester image and program
+proc adcrun::write_deck {dir name program image args} {
+    set deck [file join $dir $name]
+    file mkdir $deck
+    file copy -force $image [file join $deck tester.vvp]
+    set lines {}
+    foreach step $program {
+        lassign $step kind label vin pair
+        lappend lines [string trim "$kind $label $pair"]
+    }
+    write_file [file join $deck tester.prog] "[join $lines \n]\n"
+    lassign [deck_text $name $program {*}$args] text plan
+    write_file [file join $deck run.sp] $text
+    return [list $program {*}$plan]
+}
+
+# RUNNING
+
+proc adcrun::on_output {name channel log} {
+    variable running
+    variable status
+    puts -nonewline $log [read $channel]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message options]} {
+            set code [dict get $options -errorcode]
+            dict set status $name [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : $message}]
+        } else {
+            dict set status $name 0
+        }
+        close $log
+        incr running -1
+    }
+}
+
+proc adcrun::on_timeout {name channel} {
+    variable status
+    catch {exec kill [pid $channel]}
+    dict set status $name timeout
+}
+
+proc adcrun::start {dir name} {
+    variable running
+    variable deck_timeout
+    variable timers
+    set here [pwd]
+    cd [file join $dir $name]
+    set channel [open "|ngspice -b run.sp 2>@1" r]
+    cd $here
+    set log [open [file join $dir $name run.log] w]
+    fconfigure $channel -blocking 0
+    fileevent $channel readable [list adcrun::on_output $name $channel $log]
+    lappend timers [after [expr {$deck_timeout * 1000}] [list adcrun::on_timeout $name $channel]]
+    incr running
+}
+
+# Runs the named decks in parallel, one ngspice thread each, at most ADC_DECK_JOBS at a time
+# (all of them when it is not set); fails when any simulation failed
+proc adcrun::run_decks {dir names} {
+    variable running 0
+    variable status {}
+    variable timers {}
+    set jobs [llength $names]
+    if {[info exists ::env(ADC_DECK_JOBS)] && $::env(ADC_DECK_JOBS) ne ""} {
+        set jobs $::env(ADC_DECK_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            fail "ADC_DECK_JOBS must be a positive integer, not '$jobs'"
+        }
+    }
+    set queue $names
+    while {[llength $queue] || $running > 0} {
+        while {[llength $queue] && $running < $jobs} {
+            start $dir [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+        }
+        vwait adcrun::running
+    }
+    foreach timer $timers {
+        after cancel $timer
+    }
+    set failed {}
+    foreach name $names {
+        set text [read_file [file join $dir $name run.log]]
+        if {[dict get $status $name] ne "0" || ![regexp -line {^deck_done} $text]} {
+            lappend failed "$name (exit [dict get $status $name])"
+        }
+        foreach line [split $text \n] {
+            if {[regexp {^\s*[Ee]rror|simulation\(s\) aborted|[Tt]imestep too small} $line]} {
+                lappend failed "$name: [string trim $line]"
+            }
+        }
+    }
+    if {[llength $failed]} {
+        fail "simulation failed: [join $failed {; }]"
+    }
+}
+
+# Cost of a deck from its log: mosfets sim_us points rejected cpu_s rate
+proc adcrun::deck_cost {text} {
+    set keys {
+        points   {^Transient timepoints\s*=\s*(\S+)}
+        rejected {^Rejected timepoints\s*=\s*(\S+)}
+        cpu_s    {^Total analysis time \(seconds\)\s*=\s*(\S+)}
+        stop_ns  {^deck_stop_ns\s+(\S+)}
+    }
+    set cost {}
+    foreach {key pattern} $keys {
+        if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+            fail "deck log has no $key"
+        }
+        dict set cost $key $value
+    }
+    set mosfets 0
+    foreach {- count} [regexp -all -inline -line -nocase {^\s*psp103\S*\s*:\s*(\d+)} $text] {
+        incr mosfets $count
+    }
+    if {$mosfets == 0} {
+        fail "deck log has no MOSFET count (inventory)"
+    }
+    set sim_us [expr {[dict get $cost stop_ns] / 1000.0}]
+    return [dict create mosfets $mosfets sim_us $sim_us points [dict get $cost points] \
+        rejected [dict get $cost rejected] cpu_s [dict get $cost cpu_s] \
+        rate [expr {[dict get $cost cpu_s] / $sim_us}]]
+}
+
+# Prints each deck's cost as figures; returns the decks' CPU seconds
+proc adcrun::report_cost {dir names} {
+    set total 0.0
+    foreach name $names {
+        set cost [deck_cost [read_file [file join $dir $name run.log]]]
+        foreach key {mosfets sim_us points rejected cpu_s} {
+            puts [format "%s_%s = %s" $name $key [dict get $cost $key]]
+        }
+        puts [format "%s_rate_s_per_us = %.1f" $name [dict get $cost rate]]
+        set total [expr {$total + [dict get $cost cpu_s]}]
+    }
+    return $total
+}
+
+# RESULTS
+
+# Checks tester.log against the plan; returns the deck's records
+proc adcrun::check_schedule {dir name plan} {
+    lassign $plan program ready starts
+    set log [read_file [file join $dir $name tester.log]]
+    if {![regexp -line {^ready\s+(\S+)} $log -> got_ready] || abs($got_ready - $ready) > 2.0} {
+        fail "deck $name: ready not at [format %.1f $ready] ns: '[string range $log 0 80]'"
+    }
+    set got {}
+    foreach {- t} [regexp -all -inline -line {^start\s.*\s(\S+)$} $log] {
+        lappend got $t
+    }
+    set want [logged_starts $program $starts]
+    set off [expr {[llength $got] != [llength $want]}]
+    foreach a $got b $want {
+        if {!$off && abs($a - $b) > 2.0} {
+            set off 1
+        }
+    }
+    if {$off} {
+        fail "deck $name ran off its schedule: started $got, planned $want"
+    }
+    set records [convfig::parse_records [read_file [file join $dir $name tester.rec]]]
+    if {[llength $records] != [llength $want]} {
+        fail "deck $name recorded [llength $records] conversions, not [llength $want]"
+    }
+    return $records
+}
+
+proc adcrun::deck_figure {dir name key} {
+    set text [read_file [file join $dir $name run.log]]
+    if {![regexp -line "^$key\\s+(\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+        fail "deck $name printed no $key"
+    }
+    return $value
+}
+
+# HAND-OFF
+
+# Node voltages at the last point of an ASCII raw file
+proc adcrun::read_state {text} {
+    set names {}
+    set lines [split $text \n]
+    set count -1
+    set points -1
+    set i 0
+    foreach line $lines {
+        incr i
+        if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} continue
+        if {[regexp {^No\. Points:\s*(\d+)} $line -> points]} continue
+        if {[string match "Variables:*" $line]} break
+    }
+    if {$count < 2 || $points < 1} {
+        fail "state file has no variables or no points"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        lassign [lindex $lines $i] index name type
+        if {$index ne $k} {
+            fail "state file: variable $k garbled: '[lindex $lines $i]'"
+        }
+        lappend names $name $type
+        incr i
+    }
+    if {[string trim [lindex $lines $i]] ne "Values:"} {
+        fail "state file: no values"
+    }
+    set values [regexp -all -inline {\S+} [join [lrange $lines [expr {$i + 1}] end]]]
+    set width [expr {$count + 1}]
+    if {[llength $values] != $points * $width} {
+        fail "state file: [llength $values] values for $points points of $count variables"
+    }
+    set last [lrange $values end-[expr {$count - 1}] end]
+    set state {}
+    foreach {name type} $names value $last {
+        if {![string is double -strict $value]} {
+            fail "state file: value of $name garbled: '$value'"
+        }
+        if {$type eq "voltage" && [regexp {^v\((.+)\)$} $name -> node] && ![string match *#* $node]} {
+            dict set state $node $value
+        }
+    }
+    if {[dict size $state] == 0} {
+        fail "state file holds no node voltage"
+    }
+    return $state
+}
+
+# Nodes that a resumed deck drives itself: the tester reset, the time grid and the bridges from
+# the sequencer. The bridges start from 0 V in the operating point and reach the sequencer's reset
+# levels, which are its idle levels, 0.6 ns later; the clock is low then, so the level latches hold.
+proc adcrun::resumable {state} {
+    foreach node {rstn grid trk sel msel nfrc fh_n fm_n ready} {
+        if {![dict exists $state $node]} {
+            fail "state has no node $node"
+        }
+        dict unset state $node
+    }
+    return $state
+}
+
+# Every boost capacitor leaked: its top ct at the level of its bottom cbot
+proc adcrun::leaked {state} {
+    set count 0
+    dict for {node value} $state {
+        if {[regexp {^(.+)\.ct$} $node -> prefix]} {
+            if {![dict exists $state $prefix.cbot]} {
+                fail "boost capacitor $node has no $prefix.cbot"
+            }
+            dict set state $node [dict get $state $prefix.cbot]
+            incr count
+        }
+    }
+    if {$count == 0} {
+        fail "state has no boost capacitor (no node *.ct)"
+    }
+    return [list $state $count]
+}
+
+# Largest |initial solution - state| of a resumed deck, from its log
+proc adcrun::held_error {text state} {
+    set start [string first "Initial Transient Solution" $text]
+    if {$start < 0} {
+        fail "deck log has no initial transient solution"
+    }
+    set solution {}
+    foreach line [split [string range $text $start end] \n] {
+        if {[regexp {^(\S+)\s+([-+0-9.eE]+)$} $line -> node value] && [string is double -strict $value]} {
+            dict set solution [string tolower $node] $value
+        }
+    }
+    set worst 0.0
+    set node_worst ""
+    dict for {node value} $state {
+        if {![dict exists $solution [string tolower $node]]} {
+            fail "initial solution has no node $node"
+        }
+        set error [expr {abs([dict get $solution [string tolower $node]] - $value)}]
+        if {$error > $worst} {
+            set worst $error
+            set node_worst $node
+        }
+    }
+    return [list $worst $node_worst]
+}

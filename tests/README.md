@@ -1,4 +1,4 @@
-# Tests of the weight procedure and the recombination adder
+# Tests of the benches, the weight procedure and the recombination adder
 
 Run everything from the project root:
 
@@ -12,10 +12,14 @@ Intermediate files go to `build/`.
 
 | file | what it tests |
 |---|---|
+| `convfig.test` | `benches/convfig.tcl`, the whole-converter figures: ideal codes (a factor of 2 in Vref or a swapped sign moves them), code errors and the worst of them in both orders, the line fit with gain and offset error (twice the slope, a swapped slope, a shifted line), records and decisions, the weight and code outputs of the tools, x of a decision list; every missing or garbled input fails |
+| `adcrun.test` | `benches/adcrun.tcl` and `benches/ripple.tcl`: the schedule of power-up and resumed decks and the hand-off instant, held-input and time-grid sources, the deck text (state as `.ic`, largest step, stored window), the cost read from `rusage all` and `inventory`, the state read from an ASCII raw file, leaked boost capacitors, the check that a resumed deck started from the state, the ripple square wave, its edges and their leads before the ends of phases 10 and 11 (delays crowded into 33 ns must fail) |
 | `weight.test` | `tester/weight.tcl`: known answers (x of a binary fraction, pair order, the word's halves, W = 0x80008000 at G = 2, the command line's output and exit status); records from the behavioural stage with G swept from 1.990 to 2.003 in 0.0005 steps, pairs equal and 0.16 % apart in both orders, recovered within 2e-4 and rising with the true G; comparator offsets; one weight against two; every failing input with its own error code and message |
 | `recombine.test` | `rtl/recombine.sv`: compiles and runs `tests/recombine_check.sv` (must end `N passed, 0 failed`), runs `benches/recombine_tb.sv` on known records and on one device's records with the weight word from `tester/weight.tcl`, checks that malformed input stops it with a non-zero exit, and synthesises the adder in Yosys (no latch) |
 
-Single files: `tclsh tests/weight.test`, `tclsh tests/recombine.test`. The benches alone:
+Single files: `tclsh tests/convfig.test`, `tclsh tests/adcrun.test`, `tclsh tests/weight.test`,
+`tclsh tests/recombine.test`. The decision bench's comparison has Python tests
+(`python3 tests/run_py_tests.py`); `tests/run_unit.sh` runs both. The benches alone:
 
     iverilog -g2012 -o build/recombine_check.vvp tests/recombine_check.sv rtl/recombine.sv
     vvp build/recombine_check.vvp
