@@ -28,23 +28,24 @@ build/logic/recombine_tb.vvp: rtl/recombine.sv benches/recombine_tb.sv
 	$(IVERILOG) -o $@ benches/recombine_tb.sv rtl/recombine.sv
 
 # the whole converter on transistors at typical: eight held inputs and the test mode
-typ: logic
+typ: logic layout
 	signoff sim $(CONFIG) convert --corner tt
 
-# the same at the slow and fast corners
-corners: logic
+# the same at the slow and fast corners, and the op-amp's saturation margin on the schematic
+corners: logic layout
 	signoff sim $(CONFIG) convert --corner ss,ff --out build/corners
+	signoff sim benches/schematic.toml headroom --corner tt,ss,ff --out build/headroom
 
 # mismatch: comparator offset, supply ripple, and the whole converter on mismatch samples with
 # their own test-mode weights
-mc: logic
+mc: logic layout
 	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset
 	signoff sim $(CONFIG) ripple --corner tt,ss --samples $(SAMPLES) --out build/mc/ripple
 	signoff sim benches/convert_mc.toml convert_mc --corner tt --out build/mc/convert
 
 # the tester sequence on transistors: the test mode at once after ready and again after twenty
 # conversions, with G_A, G_B and the weight word of each
-testmode: logic
+testmode: logic layout
 	CONVERT_PROGRAM=r5 signoff sim $(CONFIG) convert --corner $(CORNER) --out build/testmode/$(CORNER) \
 	  | grep -E "G_A|G_B|W from|r5_|record tm"
 
