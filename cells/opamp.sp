@@ -54,11 +54,11 @@ xm5b  o1b vcp lb vdd sg13_lv_pmos w=48u l=0.3u ng=16 as=9.18p ad=9.18p ps=60.1u 
 xm6a  la pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
 xm6b  lb pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
 * CMFB mirror: mcm (gate cmfb) sinks 20 uA from the diode mpd, 1:1 into each m6. mcm is wide
-* (weak inversion) and 4.75 x mn4 at the same L, which holds the output CM within 7 mV of vcmo at
-* tt, ss and ff
+* (weak inversion) and 4.05 x mn4 at the same L: with the injection dummies below, 16.2 um puts
+* the extracted output CM between -9 mV at ss and +8 mV at ff
 xmpd  pd pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
 xmcc  pd vcn pdc vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcm  pdc cmfb vss vss sg13_lv_nmos w=19u l=1u ng=4 as=4.84p ad=4.84p ps=30.5u pd=30.5u
+xmcm  pdc cmfb vss vss sg13_lv_nmos w=16.2u l=1u ng=4 as=4.13p ad=4.13p ps=26.3u pd=26.3u
 
 * STAGE 2
 * pmos common source, 180 uA at tt: 18 um is narrow enough to raise Vsg at ff for the stage-1
@@ -103,4 +103,10 @@ xs2nn sn ck1 outn vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xs2np sn ck1b outn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2pb sbp ck1 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xs2nb sbn ck1 cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* injection dummies, half the channel of the switches they face. The channel charge of s2pb/s2nb
+* (ck1 falling) and s1pb/s1nb (ck2 falling) would stay on cmfb and sbp/sbn and grows with the
+* overdrive from ss to ff, so without them the output CM rose by about 18 mV at ff against 8 at ss
+xdcm  cmfb ck1b cmfb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdbp  sbp ck2b sbp vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xdbn  sbn ck2b sbn vss sg13_lv_nmos w=0.25u l=0.13u ng=1 as=0.085p ad=0.085p ps=1.18u pd=1.18u
 .ends opamp

@@ -315,7 +315,8 @@ opamp_p = ([dummy(op("xm1a"), "p")] + interleave(op("xm1a"), op("xm1b"), 4) + [d
 opamp_n = ([dummy(op("xm3a"), "n")] + interleave(op("xm3a"), op("xm3b")) + interleave(op("xm4a"), op("xm4b"))
            + interleave(op("xm8a"), op("xm8b")) + [dummy(op("xm8a"), "n")]
            + [(op(n),) for n in ("xmn0", "xmn1", "xmn2", "xmn3", "xmnd", "xmcr", "xmn4", "xmcc", "xmcm",
-                                 "xs1pn", "xs1nn", "xs1pb", "xs1nb", "xs2pn", "xs2nn", "xs2pb", "xs2nb")]
+                                 "xs1pn", "xs1nn", "xs1pb", "xs1nb", "xs2pn", "xs2nn", "xs2pb", "xs2nb",
+                                 "xdcm", "xdbp", "xdbn")]
            + [(op("xrza"),), (op("xrzb"),)])
 opamp_c = [op(n) for n in ("xcca", "xccb", "xccp", "xccn", "xccg", "xcsp", "xcsn")]
 
