@@ -11,6 +11,8 @@ export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 
 LOGIC_SRC  := rtl/sequencer.sv benches/tester_top.sv
+# long runs print each whole-converter deck's progress, then their wall and CPU time
+PROGRESS   := tclsh benches/progress.tcl
 
 .PHONY: all logic layout typ corners mc testmode core model test unit signoff pending clean
 
@@ -29,25 +31,25 @@ build/logic/recombine_tb.vvp: rtl/recombine.sv benches/recombine_tb.sv
 
 # the whole converter on transistors at typical: eight held inputs and the test mode
 typ: logic layout
-	signoff sim $(CONFIG) convert --corner tt
+	$(PROGRESS) build/typ -- signoff sim $(CONFIG) convert --corner tt --out build/typ
 
 # the same at the slow and fast corners, and the op-amp's saturation margin on the schematic
 corners: logic layout
-	signoff sim $(CONFIG) convert --corner ss,ff --out build/corners
-	signoff sim benches/schematic.toml headroom --corner tt,ss,ff --out build/headroom
+	$(PROGRESS) build/corners -- signoff sim $(CONFIG) convert --corner ss,ff --out build/corners
+	$(PROGRESS) build/headroom -- signoff sim benches/schematic.toml headroom --corner tt,ss,ff --out build/headroom
 
 # mismatch: comparator offset, supply ripple, and the whole converter on mismatch samples with
 # their own test-mode weights
 mc: logic layout
-	signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset
-	signoff sim $(CONFIG) ripple --corner tt,ss --samples $(SAMPLES) --out build/mc/ripple
-	signoff sim benches/convert_mc.toml convert_mc --corner tt --out build/mc/convert
+	$(PROGRESS) build/mc/offset -- signoff sim $(CONFIG) offset --corner tt --samples 30 --out build/mc/offset
+	$(PROGRESS) build/mc/ripple -- signoff sim $(CONFIG) ripple --corner tt,ss --samples $(SAMPLES) --out build/mc/ripple
+	$(PROGRESS) build/mc/convert -- signoff sim benches/convert_mc.toml convert_mc --corner tt --out build/mc/convert
 
 # the tester sequence on transistors: the test mode at once after ready and again after twenty
 # conversions, with G_A, G_B and the weight word of each
 testmode: logic layout
-	CONVERT_PROGRAM=r5 signoff sim $(CONFIG) convert --corner $(CORNER) --out build/testmode/$(CORNER) \
-	  | grep -E "G_A|G_B|W from|r5_|record tm"
+	CONVERT_PROGRAM=r5 $(PROGRESS) build/testmode/$(CORNER) -- \
+	  signoff sim $(CONFIG) convert --corner $(CORNER) --out build/testmode/$(CORNER)
 
 # the drawn MDAC core: KLayout script, then DRC, LVS and the extracted settling row
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -t
@@ -58,7 +60,7 @@ build/layout/mdac_core.gds: layout/mdac_core.py cells/mdac_core.sp cells/opamp.s
 	$(KLAYOUT) -r layout/mdac_core.py
 
 core: layout
-	signoff run signoff/mdac_core.toml
+	$(PROGRESS) build/signoff/mdac_core -- signoff run signoff/mdac_core.toml
 
 doc/mdac_core_layout.png: layout/mdac_core.py cells/mdac_core.sp cells/opamp.sp cells/bootswitch.sp
 	$(KLAYOUT) -rd png=$@ -r layout/mdac_core.py

@@ -5,8 +5,10 @@ namespace eval adcrun {
     # Gear integration, because the trapezoidal rule rang on the stiff cap_cmim series nodes.
     # xtrtol=7 restores the truncation tolerance that XSPICE bridges lower to 1, which doubled the
     # Newton iterations for no accuracy these decks need.
-    # KLU factors these matrices about four times faster than the default solver.
-    variable options "method=gear reltol=1e-3 xtrtol=7 klu"
+    # Not KLU: it factors these matrices four times faster, but the resumed decks' .ic on nodes
+    # without capacitance (between two ladder resistors, on a source) stop it with "doAnalyses: out
+    # of memory".
+    variable options "method=gear reltol=1e-3 xtrtol=7"
     variable tstep 1n
     variable tmax 1n
     # Breakpoints every 0.25 ns for 5 ns after each clock edge, on a node of its own, where the
@@ -567,11 +569,12 @@ proc adcrun::read_state {text} {
     return $state
 }
 
-# Nodes that a resumed deck drives itself: the tester reset, the time grid and the bridges from
-# the sequencer. The bridges start from 0 V in the operating point and reach the sequencer's reset
-# levels, which are its idle levels, 0.6 ns later; the clock is low then, so the level latches hold.
+# Nodes that a resumed deck drives itself: the tester reset, the time grid, the bridges from the
+# sequencer and the bench's sources. The bridges start from 0 V in the operating point and reach
+# the sequencer's reset levels, which are its idle levels, 0.6 ns later, inside the first clock
+# period of the deck.
 proc adcrun::resumable {state} {
-    foreach node {rstn grid trk sel msel nfrc fh_n fm_n ready} {
+    foreach node {rstn grid trk sel msel nfrc fh_n fm_n ready vsrc0 vsrc refp_s refn_s vinp_s vinn_s clk_s} {
         if {![dict exists $state $node]} {
             fail "state has no node $node"
         }

@@ -172,7 +172,8 @@ test state-1.4 {a top without its bottom, or no boost capacitor, fails} -body {
 } -result {ADCRUN ADCRUN}
 
 test state-1.5 {the nodes a resumed deck drives itself leave the state; all must be there} -body {
-    list [adcrun::resumable {vdd 1.2 rstn 1.2 ready 1.2 grid 0.001 trk 1.2 sel 0 msel 1.2 nfrc 1.2 fh_n 1.2 fm_n 1.2}] [fails {adcrun::resumable {vdd 1.2 rstn 1.2}}]
+    set sources {vsrc0 1.2 vsrc 1.2 refp_s 0.85 refn_s 0.35 vinp_s 0.6 vinn_s 0.6 clk_s 0}
+    list [adcrun::resumable [dict merge {vdd 1.2 rstn 1.2 ready 1.2 grid 0.001 trk 1.2 sel 0 msel 1.2 nfrc 1.2 fh_n 1.2 fm_n 1.2} $sources]] [fails {adcrun::resumable {vdd 1.2 rstn 1.2}}]
 } -result {{vdd 1.2} ADCRUN}
 
 set solution "
