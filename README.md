@@ -95,20 +95,21 @@ On a fresh machine of this project's kind (Debian with the EDA tools and the IHP
     make typ      # the whole converter on transistors at typical: eight held inputs, test mode
     make test     # unit tests, then `signoff run` whole on each configuration in signoff/
 
-`.ci/run` installs what is missing (make, python3, tcl, tcllib), builds the logic from source and
-calls `make test`.
+`.ci/run` installs what is missing (make, python3, tcl, tcllib), draws the core and builds the
+logic from source, calls `make test`, and prints its wall time and the CPU minutes of every
+process it ran (budget 200).
 
 ## Make targets
 
 | target | what it does |
 |---|---|
-| `make typ` | the `convert` bench at tt: supply ramp, `ready`, dummy conversion, the test mode with each pair order, eight held inputs; prints G_A, G_B, W, codes, gain, offset, straight-line error and supply current |
-| `make corners` | the same at ss and ff |
-| `make mc` | mismatch runs: comparator offset (30 fixed-seed samples) and supply ripple (3 samples at tt and ss) |
-| `make testmode CORNER=ss` | the tester sequence on transistors at one corner: G_A, G_B and the weight word |
-| `make core` | **not built yet**: the drawn MDAC core (KLayout script, DRC, LVS, extracted benches) does not exist; the target says so and fails |
+| `make typ` | the `convert` bench at tt: power-up deck (supply ramp, `ready`, first conversion judged), then in parallel from its node voltages the test mode with each pair order, the eight held inputs and a conversion after an idle stretch with every boost capacitor leaked; prints G_A, G_B, W, codes, gain, offset, straight-line error, supply current and each deck's cost |
+| `make corners` | the same at ss and ff, and the op-amp's saturation margin on the schematic (`benches/schematic.toml`) |
+| `make mc` | mismatch runs: comparator offset (30 fixed-seed samples), supply ripple (3 samples at tt and ss), and the whole converter on two mismatch samples with their own test-mode weights (`benches/convert_mc.toml`) |
+| `make testmode CORNER=tt` | the tester sequence on transistors: the test mode at once after `ready` and again after twenty conversions, with G_A, G_B and W of each |
+| `make core` | draws the MDAC core (`layout/mdac_core.py`, KLayout and the kit's PCells), then `signoff run signoff/mdac_core.toml`: DRC, LVS, extraction and the settling row on the extracted core |
 | `make model` | **not built yet**: the real-number model does not exist; the target says so and fails |
-| `make unit` | the project's own tests: bench measurements (Python), the weight procedure (tcltest), the recombination adder (Icarus), synthesis read of the logic (Yosys) |
+| `make unit` | the project's own tests: bench measurements (tcltest and Python), the weight procedure, the recombination adder (Icarus), synthesis read of the logic (Yosys) |
 | `make test` | `make unit`, then `signoff run` on each configuration in signoff/ |
 | `make pending` | prints signoff/pending, the open items |
 
@@ -126,12 +127,13 @@ signoff's; its benches (benches/) print the figures that signoff judges.
 | path | what |
 |---|---|
 | `cells/` | one block a file, hand-written SPICE: opamp, bootswitch, mdac_core, comparator, refladder, bias, clockgen, decision; `cyclic_adc.sp` wires them (included by decks) |
+| `layout/mdac_core.py` | the KLayout script that draws the MDAC core |
 | `rtl/` | `sequencer.sv` (phases, power-up wait, test mode, raw-decision stream), `recombine.sv` (recombination adder, weight word as a pin) |
 | `tester/weight.tcl` | the tester's weight procedure: raw records in, G_A, G_B and W out |
-| `benches/` | signoff benches (decks and command scripts) and their measurement code |
-| `signoff/` | the sign-off configuration, the locked limits, `pending` |
+| `benches/` | signoff benches (decks and Tcl command benches) and their measurement code; development configurations `crossings.toml`, `schematic.toml`, `convert_mc.toml` |
+| `signoff/` | the sign-off configurations (`cyclic_adc.toml`, `mdac_core.toml`), the locked limits, `pending` |
 | `tests/` | unit tests; `tests/cases/` inputs the project wrote; `tests/faults/` planted faults |
-| `doc/` | `review.md` (the design review's findings and the runs that show each fixed), `design-notes.md` (failures met, causes, fixes) |
+| `doc/` | `design_review.rst` (the design review's findings and the runs that cover them), `design-notes.md` (failures met, causes, fixes), `crossings.md` (block benches at the crossings), `mdac_core_layout.png` |
 
 Reference: E. G. Soenen, "Error Modeling, Self-Calibration and Design of Pipelined Analog to
 Digital Converters", dissertation, Texas A&M University, 1992, chapters VI.5 (estimation of the

@@ -24,6 +24,26 @@ are recorded here too (what was tried, the figure it gave, the run).
   node with breakpoints every 0.25 ns for 5 ns after each clock edge (a PWL repeated every 100 ns);
   the steps stay short only there. The convert deck then ran through (3.2 us in 283 s, gear,
   xtrtol = 7), as did the decision bench.
+- **The time grid's cause, looked for again (2026-12-21, tt, hand-run decks in build/lead/wc).**
+  Without the grid the whole converter stops 3.4 ns after a rising edge, where the gap ends and g
+  rises ("cause unrecorded" with the sequencer, "trouble with node vdd" with fixed levels). We cut
+  the circuit down while the stop stayed: without the comparators the deck runs 1 us; without
+  mdac_core or the decision block it still stops; the smallest deck that stops is clockgen with one
+  comparator whose strobe is held low, hold capacitors and kick dummies removed, and its mux
+  toggling. A plain capacitor in place of cap_cmim, a plain resistor in place of the gap's rppd,
+  itl4 = 100, the trapezoidal rule, reltol = 1e-4, tighter abstol/vntol and trtol = 3 all stop too;
+  trtol = 1 ran the fixed-level deck but stopped the full deck at 1.45 us (tmax 1 ns) and 1.85 us
+  (tmax 3 ns). Every PSP instance brings three internal nodes (GP, SI, NOI: the kit's model has
+  swigate = 1), 1,860 of the 2,365 unknowns, and 324 of the 620 MOSFETs were kit standard-cell
+  transistors. We did not find the cause; the full grid stays. A sparse grid (every 0.5 ns, 2 to
+  5 ns after the rising edge only) stopped the full deck at 2.65 us, so it was dropped.
+- **Where a whole-converter deck spends its time (3 us deck, tt).** 10,341 time points, 34,159
+  Newton iterations, 171 s; the device load is 85 % of it, about 4.3 ms an iteration. In a run
+  with a sparse grid 806 of 1,511 points a microsecond lay in the 5 ns after rising edges. KLU in
+  place of the default solver cut the factor time from 22.8 s to 5.3 s of a 3 us deck (about 8 %
+  of the whole); we kept it. A largest step of 3 ns in place of 1 ns cut the iterations by 9 %,
+  but the decision deck then stopped at 114.9 ns at ss (in the supply ramp, outside the grid), so
+  the largest step stays 1 ns.
 - **Command benches see only their `cell`.** The convert bench with `cell = "mdac_core"` got a
   netlist with mdac_core and its children only ("unknown subckt ... refladder"). Fix: the
   whole-converter benches list every leaf block in `cell`.
@@ -50,16 +70,55 @@ are recorded here too (what was tried, the figure it gave, the run).
   0.0007 mV at tt.
 - **Switches near VCMI weak at ss, -40 C.** 2 um nmos gave 4.7 kohm (top plate) and 44.7 kohm
   (summing node). Fix: 8 um top plate, 6 um summing node, 8 um DAC nmos, 6 um DAC pmos: 0.92 to
-  1.1 kohm at ss (the summing-node switch stays 1.094 kohm, just over its 1 kohm budget: pending).
+  1.1 kohm at ss. The summing-node switch stayed at 1.094 kohm, over its 1 kohm budget; at 8 um
+  (ng = 4) it is 908 ohm at ss and 912 ohm with bcs passives (switch bench, 2026-12-21).
 - **Stage-1 headroom.** Fold sinks and loads sat at Vdsat at ss (-2 mV margin). Fix: cascode bias
   stacks resized, wider loads, tail and reference diode; 5.8 mV margin at ss. At ff the pmos
   cascodes leave saturation by 72 to 101 mV at full swing (Vsg of the second stage is only 0.40 V
   hot) and the loop bench's operating-point check stops: open. Tried: second-stage L = 0.4 um, which
   left -35 mV at ff and dropped the tt CMFB margin to 45.8 deg, so it was reverted. A fix needs a
   topology change (an nmos second stage, or a cascode bias that tracks the second stage's Vsg).
+- **ff headroom, the topology chosen (2026-12-21).** Device sweeps at ff, 105 C: a pmos at 66 uA
+  needs 0.16 to 0.2 V of Vdsat even at low density, and the constant-gm bias gives 1.65 to 2.7
+  times the ss currents, so the pmos stack m6 + m5 needs about 0.45 V against Vsg(m7) = 0.45 V.
+  An nmos second stage moves the same squeeze to the nmos stack, which carries the larger current,
+  so we did not simulate it further. A long pmos load without a cascode gives far under 40 dB at
+  ff. Attempts at a cascode bias that tracks Vsg(m7), loop bench in a copy of the tree:
+  - one pmos diode for the cascode gate (m7 16 um, m5 32 um, cascode current 20 uA): ff m5 35 mV,
+    m4 37 mV; m6's Vsd grew 2.1 times from ss to ff against 1.8 times for its Vdsat;
+  - m5 48 um, m6 30u/0.4u: ff m5 22 mV, the same over-tracking;
+  - a replica of m7 (diode) shifted down by an nmos diode: replica 1 um, ff m5 -108 mV; 4 um,
+    1 mV; 10 um, 55 mV with tt 109 mV and ss 50 mV. Kept, then m1 64 um for the ss crossover and
+    m6, mpd 22u/0.3u at 1:1 for the CMFB pole.
+  Schematic loop bench: MDAC margin 76.0, 76.1, 76.3 deg; CMFB 62.9, 64.0, 62.8 deg; headroom
+  108.6, 59.2, 53.3 mV; crossover 42.9, 32.2, 55.9 MHz; gain at full swing 67.1, 67.2, 65.7 dB at
+  tt, ss, ff (`signoff sim ... loop`, 2026-12-21). Settle at ss 0.0011 mV. Op-amp supply about
+  492 uA at tt.
+- **Budgets still missed by the op-amp.** Integrated noise 176 uV at ss and 203 uV at tt against
+  130 uV: the per-device summary at tt puts 57 % of the noise power in the op-amp, and the
+  switches of both pairs and of the comparator mux alone give about 130 uV, so this figure cannot
+  meet 130 uV through the op-amp; a larger Cc with more stage-1 current (R21) costs the ff headroom
+  (m5 keeps 53 mV) or slewing and was not tried. Slewing at ss stays 31.2 ns against 15 ns (20 uA
+  into Cc); the 75 ns error has a wide margin on the schematic. Unity gain at ss 68.6 MHz against
+  70 MHz.
 - **Loop bench operating point.** 1 MH DC-only inductors stalled the transient; the operating point
   with floating capacitor nodes gave NaN. Fix: a series 1e15 ohm during the transient switched to
   1 ohm for op and ac, and rshunt = 1e12.
+- **Loop bench read an unsettled CMFB.** At ff the output common mode read +18 to +35 mV: the
+  bench took its state 600 ns after start, with the SC CMFB still converging (about 20 % a cycle).
+  Fix: 1.5 us of tracking before four amplify phases, the CMFB node started at vbcm read from a
+  2 ns run, and a settled check on the CMFB node over one cycle and the residue over the last
+  10 ns (drift_mv). Output CM at ff is then +3.5 mV. A check of the differential residue from cycle
+  to cycle could not hold: the stage doubles its residue error each cycle.
+- **Phase margin printed one turn off** (409.8 deg, a true 50 deg). Fix: margins modulo 360 deg.
+- **Planted Miller fault ended in an ngspice exit.** With 60 fF the loop oscillates and never
+  settles, and the bench stopped, which signoff counts as an error rather than a caught row. Fix:
+  an unsettled loop is linearised around its nominal levels and its margins printed (23.9, 30.1,
+  20.2 deg at tt, ss, ff).
+- **Transient fallback in the operating points.** The loop and settle decks' first op (to read
+  vbcm) and the switch bench's leakage ops converged only through ngspice's transient fallback.
+  Fix: vbcm read from a short transient; the leakage ops hold the summing nodes at VCMI and the
+  CMFB node at 0.3 V through DC-only paths.
 
 ## Comparator, reference ladder, bias
 
@@ -115,6 +174,82 @@ are recorded here too (what was tried, the figure it gave, the run).
   undecided: a strobe exactly at the trip point is not aimed at.
 - **Tester log flushed late.** tester.log showed only "ready" while the convert decks ran: the
   start lines sat in Icarus's buffer. Fix: flush after each line.
+
+- **Boost capacitors of the comparator mux never charged (design-review R15).** At ss the first
+  conversion after `ready` read 256 for an input of code 45: `msel` held the VIN side of both
+  comparators' mux on from reset, so those boost capacitors never charged and the comparators saw
+  no input at the D1 strobe. Fix: clockgen gates the mux (selv = msel & ge, selo = !msel & ge), so
+  both sides open in every gap and recharge, in every state. The first gate was g, which opened
+  the mux 0.34 to 0.40 ns after the strobe at ss, while the StrongARM evaluated: the high trip
+  point moved by +12 to +16 mV there (decision bench at ss, trip bounded to +14..+18 mV; +2 mV
+  with the mux ungated). With the early edge ge the mux opens before the strobe.
+- **Level latches moved into the sequencer.** Two output registers on the rising clock edge drive
+  trk and sel, which now change inside the gap; clockgen's two gate latches (36 MOSFETs) went. The
+  registers' clock-to-output delay must exceed clockgen's clock-to-ge delay (about 0.15 ns) and
+  stay under the gap.
+- **Decision bench swept past the trip point.** With two conversions and a slow ramp, every strobe
+  of a conversion lay on one side of the trip (tt: all 0, then all +1). Fix: the overdrive sweeps
+  -20 to +20 mV over the nine DAC-driving strobes of the first conversion and back over the second.
+- **Resumed decks never raised ready.** The sequencer resets on a falling edge of rst_n, and a deck
+  that starts from the power-up state starts with rst_n low. Fix in the tester: a copy of rst_n,
+  initialised high, falls at time 0.
+- **Hand-off between decks.** The power-up deck stores every node for its last 2 ns and writes
+  them; each resumed deck gives them as `.ic` (no uic), and the operating point holds them and
+  solves the PSP internal nodes. Resumed decks start within 5 uV of the stored state (tt), and a
+  resumed deck draws the same mismatch sample as its power-up deck (delvto of three MOSFETs
+  compared). The bridges start at 0 V for about 0.6 ns in a resumed deck, before the tester's
+  reset levels arrive, which nudges the switches once about 1 us before the first D1 strobe.
+
+- **Weights right after ready against weights after twenty conversions (design-review R5).**
+  `make testmode` (CONVERT_PROGRAM=r5, one deck of 72.2 us at tt, 3,548 CPU-s, 2026-12-21): the
+  test pairs at once after `ready` gave G_A 1.998535, G_B 1.997673 (W 0x80268018); after twenty
+  conversions G_A 1.997838, G_B 1.996668 (W 0x80378023): -349 ppm and -503 ppm against the
+  200 ppm weight budget. The converter is still moving after the 60-cycle wait, or its state
+  after a run of conversions differs from the one after idle; not found yet. The convert bench
+  measures its weights from the power-up state (the early case), and its codes held at tt.
+  Open. The run takes about an hour at tt and does not fit the bench's 90 minutes at ss.
+- **A tran with TSTART needs TMAX.** Without it ngspice takes (TSTOP - TSTART)/50 as the largest
+  step for the whole deck: 40 ps for the power-up deck's 2 ns store window.
+
+## Drawn core (layout/mdac_core.py)
+
+- **Miller capacitors floating in the first LVS.** The cmim PCell insets its top metal 0.55 um from
+  the MIM edge at 20 um but 0.15 um at 12.9 um, and the tab assumed 0.15. Fix: the tab starts from
+  the PCell's own top-metal edge.
+- **Four capacitors short in the first LVS.** They were the estimated wire loads of the schematic,
+  which the drawn wires replace. Fix: the wire-load capacitors left cells/mdac_core.sp.
+- **First DRC, 14 rules.** One swapped argument put n-type taps in the nmos rows; taps too close to
+  devices; Metal1 via pads under the minimum area; short single-terminal Metal3 tracks; array
+  columns packed too tightly; the 20 um capacitor's tab outside its plate; a pin box off its track;
+  the poly resistor next to an nmos. All fixed.
+- **Top plates coupled to the other pair's bottoms.** The first extraction gave a residue error
+  of -31.8 mV at ss: the array's Metal4 drops ran at 0.5 um pitch for up to 90 um (10 fF between a
+  top plate and a bottom plate of the other pair). Fix: 1 um pitch with a vss line between
+  neighbours; -2.0 mV. Each top plate then carries about 110 fF, 80 fF of it to vss.
+- **A failing script exited 0.** `sys.exit(message)` inside `klayout -zz` prints nothing and exits
+  with status 0, so a device left unplaced gave no GDS and no error. Fix: failures raise.
+
+- **The op-amp's replica redrawn.** The m7 replica was one 14 um finger, while the kit's sg13_lv
+  pmos raises |Vth| sharply in fingers wider than about 10 um. Made m7's own size (18 um in 8
+  fingers): ff headroom 70.1 mV (14 um in 6 fingers gave 58.0 mV, 13.5 um 56.3 mV); headroom bench
+  on the schematic 120.2, 59.0, 70.1 mV at tt, ss, ff, ss set by m7a at the top of the swing.
+- **Off-grid gate bars after the op-amp change.** m6 and mpd are 22 um in 6 fingers (3.667 um); the
+  gate bar was not snapped and DRC failed on 5 grid rules. Fix: snap to the 5 nm grid.
+- **The loop bench read device internals.** The extracted netlist renumbers and splits devices, so
+  the headroom probes voided the run. The loop bench now prints only what node voltages give; the
+  headroom check moved to benches/headroom.sp in a schematic development configuration.
+- **The planted Miller fault missed on the extraction.** The patch changes the schematic, while
+  signoff simulates the drawn 0.6 pF: with the committed GDS the extracted margin was the unfaulted
+  65.2 deg. The layout script reads its sizes from the cells, so the fault's entry redraws the core
+  in its copy; caught at 12.3 deg (ss, extracted). The script drew every cap_cmim square and, on a
+  2 um plate, shorted its two tabs: both fixed, the product GDS unchanged.
+- **Extracted output common mode.** Clock gate drops of the CMFB switches ran the whole channel
+  beside the sense and refresh capacitor nodes (ck1 to cmfb 2.24 fF). Clock tracks first in every
+  channel cut it to 0.52 fF and the settle bench's output CM from -28.0 to -17.3 mV at ss; the loop
+  bench then stops at its operating-point check, -11.7 mV from VCMO against 10 mV (schematic
+  -6.0 mV). Keeping other Metal4 out from under the CMFB capacitors pushed those wires beside the
+  boosted gates (up to +34 fF) and broke settling, so it was reverted. Open: shield or mirror the
+  CMFB nets.
 
 ## CI time
 
