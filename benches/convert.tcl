@@ -124,7 +124,7 @@ proc convert::normal {dir images inputs vref} {
         $first_code [lindex $held_codes 0] $first_error]
     puts [format "conversion after a leaked idle stretch: in8 code %d (in deck cv2: %d), error %+d" \
         $idle_code [lindex $held_codes end] $idle_error]
-    puts [format "weights: G_A %.6f G_B %.6f W %s (schematic, this run's test mode)" $g_a $g_b $word]
+    puts [format "weights: G_A %.6f G_B %.6f W %s (this run's test mode)" $g_a $g_b $word]
     puts "logic share of the supply current: not included (no flow power report yet)"
 
     set idd {}

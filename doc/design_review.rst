@@ -72,10 +72,10 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - high
      - CMFB refresh runs from the free-running clock in every state, ``ready`` rises 60 cycles
        after reset, and each convert deck converts once before the conversions it records.
-     - ``make typ``, ``make corners``; the ``make testmode`` runs of R5 are not built yet
-       (signoff/pending, r5_runs)
-     - CI run: the first and second conversions of one input agree at tt and ff. At ss the first
-       conversion after ``ready`` read code 256 for an input of code 45 (cause in R15). Open.
+     - ``make testmode`` (the test mode at once after ``ready`` and after twenty conversions);
+       row first_error_lsb
+     - ``make testmode`` at tt (2026-12-21): G_A -349 ppm and G_B -503 ppm between the two,
+       against the 200 ppm weight budget. Open (signoff/pending, r5_weights).
    * - R6
      - A mismatch-free netlist sees the ripple only as common mode, VIN = 0 sits on a code edge,
        and one run tests one ripple alignment, so the ripple row could not fail.
@@ -166,10 +166,11 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        (selv, selo) are gated by clockgen's early edge, so both sides open in the gap after every
        rising edge, before the strobe.
      - ``make corners``, row first_error_lsb; ``decision`` at ss
-     - first_error_lsb: not run yet. Decision crossings: with the mux gated by the late phase
-       gate it opened 0.35 to 0.4 ns after the strobe and the high comparator tripped at +14 to
-       +18 mV at ss, against about +2 mV with the mux not gated. With the mux opened on the early
-       edge the ss trip is +10 to +14 mV. Open.
+     - first_error_lsb: see the CI run in README.md. Gated by the late phase gate the mux opened
+       0.35 to 0.4 ns after the strobe, and the high comparator tripped at +14 to +18 mV at ss in
+       the decision bench. On the early edge, with the kick dummies resized for an open mux, the
+       offset bench trips within 0.9 mV of the thresholds at tt, ss and ff and the decision bench
+       at +10 to +14 mV at ss (the undecided strobes read 0).
    * - R15 (idle)
      - A long idle drains a boost capacitor by leakage (about 1 V/ms for 75 fF and 100 pA at ff,
        105 C), so a switch left on through idle opens the next conversion with a weak gate.
@@ -177,8 +178,7 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - As R15. Every boost capacitor is refreshed each clock period in idle too.
      - ``make corners``, row idle_error_lsb (a conversion after every boost capacitor is set to
        its leaked state); tests/adcrun.test state-1.3
-     - tests/adcrun.test: 30 passed (``tclsh tests/adcrun.test``, 2026-12-21). The transistor
-       row is not run yet.
+     - tests/adcrun.test: 30 passed (2026-12-21); idle_error_lsb in the CI run (README.md).
    * - R16
      - About 610 MOSFETs at 70 to 100 CPU-s per simulated us, with 9.2 us of ramp, wait and
        dummy conversion in every deck: CI took 59.5 minutes and 367 CPU-minutes without ss, and
@@ -187,7 +187,7 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - The budget of 200 CPU-minutes in all, 30 CPU-s per simulated us at tt, one power-up per
        corner with the other decks started from its state, and fewer devices.
      - ``.ci/run`` prints its CPU minutes, every whole-converter deck its rate
-     - Open: no CI run with the budget yet.
+     - Not met: see the CI run in README.md and doc/design-notes.md (CI time).
    * - R17
      - Six delays across the 33.3 ns window put no ripple edge in the 67 ns before the D1 strobe
        and the end of the first amplification, so a circuit that moves 2 LSB there can pass.
@@ -196,8 +196,9 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        falling edge 2 to 20 ns before the ends of phases 10 and 11.
      - tests/adcrun.test ripple-1.4 and ripple-1.5 (delays crowded into 33 ns must fail); ``make
        mc``
-     - tests/adcrun.test: 30 passed (2026-12-21). The ripple bench with these delays is not run
-       yet on transistors.
+     - tests/adcrun.test: 30 passed (2026-12-21). On transistors (CI run of 2026-12-21, extracted
+       core) the rippled conversions read 2 to 4 LSB off the clean one at tt and ss: the row is
+       open (signoff/pending).
    * - R18
      - At ff, 105 C the second stage's Vsg is 0.40 V, which leaves the stage-1 pmos load and
        cascode 72 to 101 mV out of saturation at full swing, so no margin exists at ff.

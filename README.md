@@ -41,51 +41,58 @@ recombination adder, so op-amp gain and capacitor-ratio errors calibrate out. On
 
 ## Results
 
-All figures are **schematic** (transistor-level cells with junction areas and estimated wire
-loads, ngspice, noiseless transient). None is extracted yet (the core is not drawn) and none comes
-from the model (not built yet). Run: the first full `signoff run signoff/cyclic_adc.toml` of `.ci/run` on a
-clean clone, 2026-12-20, unless a row names another; ripple from `signoff sim
-signoff/cyclic_adc.toml ripple --corner tt,ss --samples 3`, 2026-12-20.
+The core of the MDAC (op-amp, both capacitor pairs, switches) is drawn, and every row of the
+sign-off simulates its **extraction** (capacitance only); the comparators, reference ladder, bias,
+clockgen and decision block are **schematic** (junction areas, estimated wire loads). Transients
+are noiseless. Nothing comes from the model, which is not built yet. Run: the CI run of 2026-12-21
+(`.ci/run` on a clean clone of commit 1a0cc9f, `signoff run signoff/cyclic_adc.toml`), unless a
+cell names another. Schematic figures in brackets come from `signoff sim signoff/cyclic_adc.toml
+loop --corner C --schematic` on the same cells (2026-12-21).
 
 | row (limit) | tt | ss | ff | status |
 |---|---|---|---|---|
-| function_tt: worst code error of 8 held inputs, tt (<= 4 LSB) | 0 LSB | - | - | met |
-| function: the same, every corner (<= 8 LSB) | 0 LSB | not run in CI (see below) | 1 LSB | open at ss |
-| linearity: worst distance from the fitted line (<= 2 LSB) | 0.000 LSB | not run in CI | 0.456 LSB | open at ss |
-| supply_current: average VDD current at 500 kS/s, tt (<= 1000 uA) | 553.9 uA (logic share not included: no flow yet) | - | (854 uA) | met |
-| settling: residue error 75 ns into amplify, ss (<= 0.5 mV) | (0.0007 mV) | 0.185 mV | (0.010 mV) | met (schematic; extracted pending) |
-| mdac_phase_margin (>= 60 deg) | 85.5 deg | 85.4 deg | no figure | open: ff operating point (the planted Miller-capacitor fault aims here and cannot be judged until ff passes) |
-| cmfb_phase_margin (>= 50 deg) | 54.7 deg | 57.7 deg | no figure | open: ff operating point |
+| function_tt: worst code error of 8 held inputs, tt (<= 4 LSB) | 3 LSB | - | - | met |
+| function: the same, every corner (<= 8 LSB) | 3 LSB | no figure (power-up deck stopped) | 4 LSB | open at ss |
+| linearity: worst distance from the fitted line (<= 2 LSB) | 1.806 LSB | no figure | 1.174 LSB | open at ss |
+| supply_current: VDD current at 500 kS/s, tt (<= 1000 uA) | 531.9 uA (logic share not included: no flow yet) | - | (820.7 uA) | met |
+| settling: residue error 75 ns into amplify, ss (<= 0.5 mV) | - | 0.197 mV | - | met |
+| mdac_phase_margin (>= 60 deg) | 70.1 deg (75.9) | 67.0 deg (76.1) | 70.2 deg (76.2) | met |
+| cmfb_phase_margin (>= 50 deg) | 56.4 deg (63.5) | 59.5 deg (64.4) | 55.3 deg (63.3) | met |
 | bias_startup: worst of 1 us and 100 us ramps (<= 10 us) | 0 us | 0.90 us | 0 us | met |
 | bias_on: Iref at the end (>= 1 uA) | 10.33 uA | 6.48 uA | 16.33 uA | met |
-| comparator_offset_pos: 3 sigma, 30 samples, tt (<= 60 mV) | 31.6 mV (mean -3.1 mV) | - | - | met |
-| comparator_offset_neg: 3 sigma, 30 samples, tt (<= 60 mV) | 33.5 mV (mean +1.75 mV) | - | - | met |
-| supply_ripple: worst code move, 3 mismatch samples, 6 ripple delays (<= 1 LSB) | 0 LSB (x from the decisions: 0.000 LSB) | not run in CI | - | open at ss |
+| comparator_offset_pos: 3 sigma, 30 samples, tt (<= 60 mV) | 30.9 mV (mean -2.15 mV) | - | - | met |
+| comparator_offset_neg: 3 sigma, 30 samples, tt (<= 60 mV) | 31.8 mV (mean -0.81 mV) | - | - | met |
+| supply_ripple: worst code move, 3 mismatch samples (<= 1 LSB) | 2, 3, 3 LSB | 3, 3 LSB (third sample see below) | - | open |
 | model_agreement, model_sndr, model_sndr_750k (stretch) | - | - | - | open: the model is not built |
-| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | - | - | - | open: the logic bench and the flow are not built |
+| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | - | - | - | open: not built |
 
-Project rows (architecture budgets and design-review findings):
+Project rows (architecture budgets, design-review findings, crossings):
 
 | row (limit) | tt | ss | ff | status |
 |---|---|---|---|---|
-| decision_capture: recorded decision != DAC value used (= 0), 27 strobes through the trip point | 0 | 0 | 0 | met |
-| switch_ron_in: input switch (<= 2000 ohm) | 1168 | 1798 | 1099 | met |
-| switch_ron_fb: Cf to output (<= 1000 ohm) | 394 | 575 | 260 | met |
-| switch_ron_top: top plate to VCMI (<= 1000 ohm) | 248 | 951 | 153 | met |
-| switch_ron_sum: top plate to summing node (<= 1000 ohm) | 303 | 1094 | 195 | open at ss |
+| decision_capture: recorded decision != DAC value used (= 0) | 0 | 0 | 0 | met |
+| switch_ron_in: input switch (<= 2000 ohm) | 3406 | 54936 | 1963 | open at tt, ss |
+| switch_ron_fb: Cf to output (<= 1000 ohm) | 883 | 2764 | 416 | open at ss |
+| switch_ron_top: top plate to VCMI (<= 1000 ohm) | 244 | 928 | 152 | met |
+| switch_ron_sum: top plate to summing node (<= 1000 ohm) | 238 | 902 | 150 | met |
+| first_error_lsb: first conversion after `ready` (<= 8 LSB) | 1 | no figure | 3 | open at ss |
+| idle_error_lsb: conversion after an idle stretch, boost capacitors leaked (<= 8 LSB) | 0 | no figure | 3 | open at ss |
+| opamp_gain_ff_low_supply: ff, 1.08 V, 105 C (>= 60 dB) | - | - | no figure (48.9 dB on the schematic) | open |
+| settling_ff_cold: ff, 1.32 V, -40 C (<= 0.5 mV) | - | - | no operating point | open |
 
-The whole-converter benches (convert, ripple) do not run at ss in CI: a deck there takes 60 to 90
-minutes on this machine (doc/design-notes.md, "CI time"); `make corners` and `make mc` run them.
-In the first CI run, before that limit, the ss normal conversions recombined with the nominal
-weight word came within 3 LSB of ideal, but the first conversion after `ready` read code 256 for
-an input of code 45 (design-review R5, open).
+Test mode (same run): tt G_A = 1.995353, G_B = 1.991080, W = 0x8093804C; ff G_A = 1.985295,
+G_B = 1.986461, W = 0x80DF80F3. Figures in brackets from a corner the row does not name come from
+the same run. Op-amp saturation margin on the schematic (`signoff sim benches/schematic.toml
+headroom --corner tt,ss,ff`, 2026-12-21): 119.9, 60.5, 69.8 mV; noise in amplify 205, 183, 260 uV
+(loop bench, extracted), over its 130 uV budget. The drawn core: 50,161 um2, DRC clean, LVS match
+(`make core`, 2026-12-21). Crossings: doc/crossings.md.
 
-Test mode at tt (same run): G_A = 1.997401, G_B = 1.997076, W = 0x8030802B; at ff G_A = 1.994493,
-G_B = 1.992697, W = 0x8078805A. Gain error -0.0000 % (tt), -0.169 % (ff); offset 0.000 LSB (tt),
-0.137 LSB (ff); REFP - REFN at the pins 499.57 mV (tt). Figures in brackets come from a corner
-the locked row does not name: supply current at ff from the same run; settling at tt and ff from
-the same settle deck run by `signoff sim` at tt and ff on 2026-12-20 in a development
-configuration with the same cells.
+Open, each in signoff/pending with its figure: the convert deck at ss stops in its supply ramp
+("timestep too small"); the drawn core's boosted-gate nets load the boost capacitors, which
+raises the input and Cf switches' R_on; the drawn core couples the supply ripple into the residue
+(2 to 3 LSB; the schematic core moves 0 LSB); the weights at once after `ready` differ from those
+after twenty conversions by up to 503 ppm at tt (design-review R5); CI takes more CPU than its
+200-minute budget (doc/design-notes.md, CI time).
 
 ## Set-up
 

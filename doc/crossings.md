@@ -121,3 +121,9 @@ ran at the supply and temperature crossings only.
   budget with ss transistors and bcs passives, and 1786 ohm at ss. The bcs boost capacitor is
   smaller, so the boosted gate drive is lower. It holds, with 23 ohm to spare.
 
+
+The loop and settle crossings above ran before the op-amp gained its charge-cancelling dummies on
+the CMFB switches and a new CMFB mirror ratio (which brought the extracted output common mode
+within 10 mV at tt, ss and ff). Those crossings have not been run again since. The two cases
+that missed are kept as rows of signoff/cyclic_adc.toml (`opamp_gain_ff_low_supply`,
+`settling_ff_cold`), both listed in signoff/pending.

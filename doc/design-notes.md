@@ -41,9 +41,11 @@ are recorded here too (what was tried, the figure it gave, the run).
   Newton iterations, 171 s; the device load is 85 % of it, about 4.3 ms an iteration. In a run
   with a sparse grid 806 of 1,511 points a microsecond lay in the 5 ns after rising edges. KLU in
   place of the default solver cut the factor time from 22.8 s to 5.3 s of a 3 us deck (about 8 %
-  of the whole); we kept it. A largest step of 3 ns in place of 1 ns cut the iterations by 9 %,
-  but the decision deck then stopped at 114.9 ns at ss (in the supply ramp, outside the grid), so
-  the largest step stays 1 ns.
+  of the whole). It stays in the decision bench; in the whole-converter decks it stopped every
+  resumed deck with "doAnalyses: out of memory", which an .ic on a node without capacitance (a
+  ladder tap between two resistors, a source node) sets off, so they run without it. A largest
+  step of 3 ns in place of 1 ns cut the iterations by 9 %, but the decision deck then stopped at
+  114.9 ns at ss (in the supply ramp, outside the grid), so the largest step stays 1 ns.
 - **Command benches see only their `cell`.** The convert bench with `cell = "mdac_core"` got a
   netlist with mdac_core and its children only ("unknown subckt ... refladder"). Fix: the
   whole-converter benches list every leaf block in `cell`.
@@ -211,6 +213,12 @@ are recorded here too (what was tried, the figure it gave, the run).
 - **A tran with TSTART needs TMAX.** Without it ngspice takes (TSTOP - TSTART)/50 as the largest
   step for the whole deck: 40 ps for the power-up deck's 2 ns store window.
 
+- **The ss power-up deck stopped in the supply ramp.** In the second CI run of 2026-12-21 the
+  convert bench's power-up deck at ss (extracted core) stopped with "Timestep too small" at
+  758.4 ns, 7.9 ns after a rising clock edge and outside the time grid, while the supply was still
+  ramping; the ripple decks at ss, which start the same way with the same cells, ran past it. So
+  convert has no figures at ss yet. Next: the grid over the whole supply ramp, or the cause itself.
+
 ## Drawn core (layout/mdac_core.py)
 
 - **Miller capacitors floating in the first LVS.** The cmim PCell insets its top metal 0.55 um from
@@ -253,20 +261,23 @@ are recorded here too (what was tried, the figure it gave, the run).
 
 ## CI time
 
-- **Whole-converter decks too slow for CI at ss.** The first full CI run on a clean clone
-  (2026-12-20) ran the convert bench at tt, ss and ff (three decks each) with the other benches
-  alongside: tt and ff finished in about 40 to 56 minutes a deck, but the ss test-mode deck (21.6 us
-  simulated) hit its 60-minute time-out and the ss normal-conversion decks took 70 minutes; the
-  ripple decks (23.2 us) would take longer still at ss. The spec check took 66 minutes with the
-  ripple bench failing at once (a PWL ordering error, since mended). Cause: about 610 MOSFETs at
-  90 s per simulated us at tt (more at ss, -40 C), and 9.2 us of every deck in the supply ramp, the
-  6 us power-up wait and the dummy conversion. Fix for now: CI runs the whole-converter benches at
-  tt and ff (ripple at tt), and they fail at ss at once with that reason (rows function, linearity
-  and supply_ripple stay in signoff/pending); `make corners` and `make mc` run every corner
-  (ADC_LONG_RUNS=1). The test-mode deck is split in two (pair A, pair B: 15.4 us each) to shorten
-  the longest tt deck. Next: fewer devices in the whole-converter decks (the comparators'
-  bootstrapped input mux is 40 MOSFETs each; clockgen 182), which the architecture's 400-device
-  budget asks for.
-- **First conversion after ready at ss.** In that run the ss dummy conversion (the first after
-  ready, input in1, code 45) read code 256; the next conversion of the same input read 45. The
-  power-up wait or the first tracking phase is not enough at ss: design-review R5 stays open.
+- **Whole-converter decks too slow for CI at ss (2026-12-20).** The first full CI run on a clean
+  clone ran the convert bench at tt, ss and ff: tt and ff took 40 to 56 minutes a deck, and the ss
+  decks passed their time-out. About 610 MOSFETs at 90 s per simulated us at tt, and 9.2 us of
+  every deck in the supply ramp, the 6 us wait and a dummy conversion. CI then left ss out and
+  took 59.5 minutes and 367 CPU-minutes.
+- **Levers taken (2026-12-21), each with what it gave:**
+  - one power-up deck per corner, the other decks started from its node voltages: convert
+    55 us to 42.5 us of simulated time a corner, with ss in (tt run: 2,884 CPU-s at 68 s/us,
+    with other runs sharing the machine);
+  - the ripple bench as one deck a sample with a 20-cycle wait: 24.5 us to 17.4 us a sample
+    (tt, 2 samples: 708 and 740 CPU-s, 41 to 43 s/us, schematic core);
+  - clockgen's level latches moved into the sequencer: 620 to 584 MOSFETs;
+  - the decision bench over two conversions: 7 us to 5 us a corner (154 to 177 s at tt and ss);
+  - the offset search in ten steps instead of twelve;
+  - KLU stays in the decision bench only: the whole-converter decks' .ic stopped it (Simulation
+    set-up); a largest step of 3 ns and a sparser time grid were tried and dropped.
+- **Costs that came with the work.** The extracted core splits every multi-finger device: the
+  whole converter simulates 766 PSP instances against 584 on the schematic. In CI the whole-
+  converter decks share the 8 cores with everything else, and a ripple sample took 1,551 to
+  1,728 CPU-s (89 to 100 s/us) in the first CI run of the day.
