@@ -33,8 +33,9 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        ``loop`` prints beta_ph_deg
      - Crossings on the 8 um summing-node switch, at ss: input 1786 ohm (budget 2000), Cf to
        output 571, top plate 932, summing node 908 (budget 1000). Worst input switch 1977 ohm at
-       ss with bcs passives. The CI run, on the 6 um switch, gave 1094 ohm for the summing node.
-       Feedback phase at crossover -0.21 deg at ss (CI run).
+       ss with bcs passives. On the extracted core (CI run of 2026-12-21) the input switch reads
+       3406 ohm at tt and 54.9 kohm at ss and the Cf switch 2764 ohm at ss: the drawn
+       boosted-gate nets load the boost capacitors. Open (signoff/pending).
    * - R2
      - Held at +Vref/4 with G = 1.9978, the residue error reaches only 0.14 V by D10, so both
        records read the same pattern and the solution is g = 0.5 whatever G is.

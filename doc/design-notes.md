@@ -259,6 +259,18 @@ are recorded here too (what was tried, the figure it gave, the run).
   boosted gates (up to +34 fF) and broke settling, so it was reverted. Open: shield or mirror the
   CMFB nets.
 
+- **Boosted switches weak on the extracted core.** In the CI run of 2026-12-21 the switch bench on
+  the extraction read the input switch at 3406 ohm (tt) and 54.9 kohm (ss) against 2000 ohm, and
+  the Cf switch at 2764 ohm at ss against 1000 ohm (schematic 1168 and 1786 ohm; 571 ohm). The
+  drawn boosted-gate nets carry tens of fF that the schematic's gates do not (up to 42 fF on the
+  gfbn net), and the boost capacitor shares its charge with them: cb / (cb + Cg + Cpar) falls
+  and with it the gate drive, worst at ss where the overdrive is smallest. Open: larger boost
+  capacitors, or the boost circuits drawn next to their switches.
+- **Supply ripple reaches the residue on the extracted core.** The same ripple bench moves the
+  mid-scale code by 2 to 3 LSB on the extraction and by 0 LSB on the schematic core (tt, two
+  samples, `signoff sim ... ripple --samples 2 --schematic`). Open: the drawn core's supply
+  coupling into the top plates and summing nodes.
+
 ## CI time
 
 - **Whole-converter decks too slow for CI at ss (2026-12-20).** The first full CI run on a clean
@@ -281,3 +293,13 @@ are recorded here too (what was tried, the figure it gave, the run).
   whole converter simulates 766 PSP instances against 584 on the schematic. In CI the whole-
   converter decks share the 8 cores with everything else, and a ripple sample took 1,551 to
   1,728 CPU-s (89 to 100 s/us) in the first CI run of the day.
+- **The second CI run of 2026-12-21 (clean clone of 1a0cc9f).** The spec check took 4,902 s on 8
+  cores; the whole-converter decks alone took about 543 CPU-minutes (convert tt 6,911 s and ff
+  7,017 s, the ss power-up deck stopped early; ripple 2,535 to 4,516 s a sample, 100 to 160 s per
+  simulated us with every core busy and more processes than cores). The budget of 200
+  CPU-minutes for the whole run is missed by about three times, and a 2-core machine would not
+  finish within CI's 120 minutes. Open. Next levers: the cause of the "timestep too small" stops
+  (a grid-free deck with a 3 ns largest step needs about half the points), fewer devices (the
+  comparators' shared input mux, the level decoding in the sequencer), and the extracted core's
+  split fingers (766 PSP instances where the schematic has 584).
+
