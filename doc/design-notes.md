@@ -299,7 +299,7 @@ are recorded here too (what was tried, the figure it gave, the run).
   simulated us with every core busy and more processes than cores). The budget of 200
   CPU-minutes for the whole run is missed by about three times, and a 2-core machine would not
   finish within CI's 120 minutes. Open. Next levers: the cause of the "timestep too small" stops
-  (a grid-free deck with a 3 ns largest step needs about half the points), fewer devices (the
+  (a sparse grid with a 3 ns largest step took half the points in a 3 us deck), fewer devices (the
   comparators' shared input mux, the level decoding in the sequencer), and the extracted core's
   split fingers (766 PSP instances where the schematic has 584).
 
