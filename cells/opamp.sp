@@ -62,8 +62,8 @@ xmcm  pdc cmfb vss vss sg13_lv_nmos w=16.2u l=1u ng=4 as=4.13p ad=4.13p ps=26.3u
 
 * STAGE 2
 * pmos common source, 180 uA at tt: 18 um is narrow enough to raise Vsg at ff for the stage-1
-* pmos stack (70 mV left on m5 in the headroom bench) and wide enough for 59 mV of Vsd - Vdsat at ss with the output at
-* 0.85 V
+* pmos stack (70 mV left on m5) and wide enough for 59 mV of Vsd - Vdsat at ss with the output
+* at 0.85 V
 xm7a  outp o1a vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
 xm7b  outn o1b vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
 * nmos loads: 12 x mn0; Vds >= 0.35 V at the lowest output
