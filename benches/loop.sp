@@ -193,97 +193,125 @@ save vsup outp outn xdut.sip xdut.sin xdut.xop.cmfb xdut.xop.vbcm
 + xch.xswop.g xch.xswon.g xcl.xswop.g xcl.xswon.g
 * a short run reads the CMFB reference level from the bias; the main run starts its CMFB node
 * there (an op of the whole deck has no DC path to the capacitor-only nodes)
-tran 1n 2n
+* The same run, 300 ns long, shows a loop that oscillates: pair B's capacitors close the loop at
+* unity feedback from 200 ns, and a stable loop has settled between the CMFB clock edges 15 ns later.
+* An oscillating loop would take the main run hours of small steps; it is linearised at once.
+tran 1n 300n
 let vb = v(xdut.xop.vbcm)[0]
 set vbs = "$&vb"
-alterparam cmfb0 = $&vb
-reset
-tran 1n 1900n 1500n
-rusage time
-
-* ---- snapshots 5 ns before a phase ends: a = end of P3, b = end of P4
 let hv = v(vsup)[0]
 set hs = "$&hv"
-let kk = vector(4)
-let tk = vector(4)
-let tk[0] = 1795n
-let tk[1] = 1895n
-let tk[2] = 1595n
-let tk[3] = 1695n
-let n = length(time)
-let j = 0
-while j < 4
-  let i = 0
-  while i < n
-    if time[i] < tk[j]
-      let kk[j] = i
+let vd = v(outp) - v(outn)
+let tend = time[length(time) - 1]
+let odpp = 1
+if tend > 299n
+  meas tran odpp pp vd from=265n to=295n
+end
+echo "unity feedback: output differential over 265-295 ns $&odpp V peak to peak"
+set osc = 0
+if odpp > 0.02
+  echo "loop: the loop oscillates in unity feedback"
+  set osc = 1
+end
+alterparam cmfb0 = $&vb
+reset
+if $osc = 0
+  tran 1n 1900n 1500n
+  rusage time
+  let tend = time[length(time) - 1]
+  if tend < 1899n
+    echo "loop: the transient stopped at $&tend s"
+    set osc = 1
+  end
+end
+
+if $osc = 1
+  let drift_mv = 1e3
+else
+  * ---- snapshots 5 ns before a phase ends: a = end of P3, b = end of P4
+  let kk = vector(4)
+  let tk = vector(4)
+  let tk[0] = 1795n
+  let tk[1] = 1895n
+  let tk[2] = 1595n
+  let tk[3] = 1695n
+  let n = length(time)
+  let j = 0
+  while j < 4
+    let i = 0
+    while i < n
+      if time[i] < tk[j]
+        let kk[j] = i
+      end
+      let i = i + 1
     end
-    let i = i + 1
+    let j = j + 1
   end
-  let j = j + 1
+  let settle_mv = vector(2)
+  foreach s 1 2
+    let k = kk[$s - 1]
+    let kp = kk[$s + 1]
+    let tmp = v(xdut.sip)[k]
+    set sp_$s = "$&tmp"
+    let tmp = v(xdut.sin)[k]
+    set sn_$s = "$&tmp"
+    let tmp = v(outp)[k] - v(outn)[k]
+    set od_$s = "$&tmp"
+    let tmp = (v(outp)[k] + v(outn)[k]) / 2
+    set oc_$s = "$&tmp"
+    let tmp = v(xdut.xop.cmfb)[k]
+    set cm_$s = "$&tmp"
+    let tmp = v(xdut.gfap)[k]
+    set g1_$s = "$&tmp"
+    let tmp = v(xdut.gfan)[k]
+    set g2_$s = "$&tmp"
+    let tmp = v(xdut.gfbp)[k]
+    set g3_$s = "$&tmp"
+    let tmp = v(xdut.gfbn)[k]
+    set g4_$s = "$&tmp"
+    let tmp = v(xdut.goap)[k]
+    set g5_$s = "$&tmp"
+    let tmp = v(xdut.goan)[k]
+    set g6_$s = "$&tmp"
+    let tmp = v(xdut.gobp)[k]
+    set g7_$s = "$&tmp"
+    let tmp = v(xdut.gobn)[k]
+    set g8_$s = "$&tmp"
+    let tmp = v(xch.xswop.g)[k]
+    set g9_$s = "$&tmp"
+    let tmp = v(xch.xswon.g)[k]
+    set g10_$s = "$&tmp"
+    let tmp = v(xcl.xswop.g)[k]
+    set g11_$s = "$&tmp"
+    let tmp = v(xcl.xswon.g)[k]
+    set g12_$s = "$&tmp"
+    * settled: the CMFB node (the slow loop) one cycle earlier and the residue 10 ns earlier. The
+    * other levels are printed for reference: they follow what the pair sampled (VIN in P0, the
+    * outputs later), and the residue is no fixed point (the stage doubles its error every cycle).
+    let k10 = k
+    while time[k10] > tk[$s - 1] - 10n
+      let k10 = k10 - 1
+    end
+    let dv = vector(4)
+    let dv[0] = abs(v(xdut.xop.cmfb)[k] - v(xdut.xop.cmfb)[kp])
+    let dv[1] = abs(v(outp)[k] - v(outn)[k] - v(outp)[k10] + v(outn)[k10])
+    let dv[2] = abs(v(outp)[k] + v(outn)[k] - v(outp)[kp] - v(outn)[kp]) / 2
+    let dv[3] = abs(v(xdut.sip)[k] + v(xdut.sin)[k] - v(xdut.sip)[kp] - v(xdut.sin)[kp]) / 2
+    let dmv = dv * 1000
+    echo "state $s drift, mV (cmfb a cycle, residue 10 ns; output CM, summing CM a cycle): $&dmv"
+    let settle_mv[$s - 1] = dmv[0]
+    if dmv[1] > dmv[0]
+      let settle_mv[$s - 1] = dmv[1]
+    end
+  end
+  let drift_mv = vecmax(settle_mv)
+  echo "drift_mv = $&drift_mv"
 end
-let settle_mv = vector(2)
-foreach s 1 2
-  let k = kk[$s - 1]
-  let kp = kk[$s + 1]
-  let tmp = v(xdut.sip)[k]
-  set sp_$s = "$&tmp"
-  let tmp = v(xdut.sin)[k]
-  set sn_$s = "$&tmp"
-  let tmp = v(outp)[k] - v(outn)[k]
-  set od_$s = "$&tmp"
-  let tmp = (v(outp)[k] + v(outn)[k]) / 2
-  set oc_$s = "$&tmp"
-  let tmp = v(xdut.xop.cmfb)[k]
-  set cm_$s = "$&tmp"
-  let tmp = v(xdut.gfap)[k]
-  set g1_$s = "$&tmp"
-  let tmp = v(xdut.gfan)[k]
-  set g2_$s = "$&tmp"
-  let tmp = v(xdut.gfbp)[k]
-  set g3_$s = "$&tmp"
-  let tmp = v(xdut.gfbn)[k]
-  set g4_$s = "$&tmp"
-  let tmp = v(xdut.goap)[k]
-  set g5_$s = "$&tmp"
-  let tmp = v(xdut.goan)[k]
-  set g6_$s = "$&tmp"
-  let tmp = v(xdut.gobp)[k]
-  set g7_$s = "$&tmp"
-  let tmp = v(xdut.gobn)[k]
-  set g8_$s = "$&tmp"
-  let tmp = v(xch.xswop.g)[k]
-  set g9_$s = "$&tmp"
-  let tmp = v(xch.xswon.g)[k]
-  set g10_$s = "$&tmp"
-  let tmp = v(xcl.xswop.g)[k]
-  set g11_$s = "$&tmp"
-  let tmp = v(xcl.xswon.g)[k]
-  set g12_$s = "$&tmp"
-  * settled: the CMFB node (the slow loop) one cycle earlier and the residue 10 ns earlier. The
-  * other levels are printed for reference: they follow what the pair sampled (VIN in P0, the
-  * outputs later), and the residue is no fixed point (the stage doubles its error every cycle).
-  let k10 = k
-  while time[k10] > tk[$s - 1] - 10n
-    let k10 = k10 - 1
-  end
-  let dv = vector(4)
-  let dv[0] = abs(v(xdut.xop.cmfb)[k] - v(xdut.xop.cmfb)[kp])
-  let dv[1] = abs(v(outp)[k] - v(outn)[k] - v(outp)[k10] + v(outn)[k10])
-  let dv[2] = abs(v(outp)[k] + v(outn)[k] - v(outp)[kp] - v(outn)[kp]) / 2
-  let dv[3] = abs(v(xdut.sip)[k] + v(xdut.sin)[k] - v(xdut.sip)[kp] - v(xdut.sin)[kp]) / 2
-  let dmv = dv * 1000
-  echo "state $s drift, mV (cmfb a cycle, residue 10 ns; output CM, summing CM a cycle): $&dmv"
-  let settle_mv[$s - 1] = dmv[0]
-  if dmv[1] > dmv[0]
-    let settle_mv[$s - 1] = dmv[1]
-  end
-end
-let drift_mv = vecmax(settle_mv)
-echo "drift_mv = $&drift_mv"
+
 * A loop that oscillates never settles and has no level to linearise around: it is linearised around
-* the levels it should hold instead (summing nodes at VCMI, residue +0.5 V, CMFB at its refresh
-* level), so that its margins show the instability. The boosted gates keep their last levels.
+* the levels it should hold instead (summing nodes at VCMI, residue +0.5 V, the CMFB node where a
+* first op puts the output CM at VCMO), so that its margins show the instability. Boosted gates: on
+* at their side's level plus 0.8 VDD, off at 0.
 set nominal = 0
 if drift_mv > 0.2
   echo "loop: the transient has not settled ($&drift_mv mV), linearised around the nominal levels"
@@ -295,6 +323,28 @@ if drift_mv > 0.2
     set oc_$s = 0.6
     set cm_$s = $vbs
   end
+  let onp = 0.85 + 0.8 * $hs
+  let onn = 0.35 + 0.8 * $hs
+  set onp = "$&onp"
+  set onn = "$&onn"
+  foreach s 1 2
+    set g1_$s = $onp
+    set g2_$s = $onn
+    set g3_$s = $onp
+    set g4_$s = $onn
+    set g9_$s = $onp
+    set g10_$s = $onn
+    set g11_$s = $onp
+    set g12_$s = $onn
+  end
+  set g5_1 = 0
+  set g6_1 = 0
+  set g7_1 = $onp
+  set g8_1 = $onn
+  set g5_2 = $onp
+  set g6_2 = $onn
+  set g7_2 = 0
+  set g8_2 = 0
 end
 
 alter rsp = 1
@@ -388,6 +438,14 @@ foreach s 1 2
   alter vxp dc = $&x
   alter vxn dc = $&y
   alter vzc dc = $&z
+  if $nominal = 1
+    * the servo leaves the output CM off by the CMFB node's distance from its refresh level
+    op
+    let cmn = v(xdut.xop.cmfb)
+    set cm_t = "$&cmn"
+    let z = $cm_t - $oc_t
+    alter vzc dc = $&z
+  end
   op
   let sp_o = v(xdut.sip)
   let sn_o = v(xdut.sin)
