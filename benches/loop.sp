@@ -191,11 +191,12 @@ set num_threads=1
 save vsup outp outn xdut.sip xdut.sin xdut.xop.cmfb xdut.xop.vbcm
 + xdut.gfap xdut.gfan xdut.gfbp xdut.gfbn xdut.goap xdut.goan xdut.gobp xdut.gobn
 + xch.xswop.g xch.xswon.g xcl.xswop.g xcl.xswon.g
-* a short run reads the CMFB reference level from the bias; the main run starts its CMFB node
-* there (an op of the whole deck has no DC path to the capacitor-only nodes)
-* The same run, 300 ns long, shows a loop that oscillates: pair B's capacitors close the loop at
-* unity feedback from 200 ns, and a stable loop has settled between the CMFB clock edges 15 ns later.
-* An oscillating loop would take the main run hours of small steps; it is linearised at once.
+* ---- oscillation check
+* Pair B's capacitors close the loop at unity feedback from 200 ns, and a stable loop has settled
+* between the CMFB clock edges 15 ns later. An oscillating loop is linearised at once, because the
+* main run would take it hours of small steps; for the same reason this run's op fallback (a
+* pseudo-transient, 10 us by default) is cut to 300 ns.
+optran 1 1 1 10n 300n 0
 tran 1n 300n
 let vb = v(xdut.xop.vbcm)[0]
 set vbs = "$&vb"
@@ -213,9 +214,18 @@ if odpp > 0.02
   echo "loop: the loop oscillates in unity feedback"
   set osc = 1
 end
-alterparam cmfb0 = $&vb
-reset
+
+* ---- main run
+* A short run reads the CMFB reference level from the bias, and the main run starts its CMFB node
+* there (an op of the whole deck has no DC path to the capacitor-only nodes).
 if $osc = 0
+  optran 1 1 1 100n 10u 0
+  reset
+  tran 1n 2n
+  let vb = v(xdut.xop.vbcm)[0]
+  set vbs = "$&vb"
+  alterparam cmfb0 = $&vb
+  reset
   tran 1n 1900n 1500n
   rusage time
   let tend = time[length(time) - 1]

@@ -117,6 +117,23 @@ are recorded here too (what was tried, the figure it gave, the run).
   settles, and the bench stopped, which signoff counts as an error rather than a caught row. Fix:
   an unsettled loop is linearised around its nominal levels and its margins printed (23.9, 30.1,
   20.2 deg at tt, ss, ff).
+- **The planted Miller fault on the extraction held CI (second CI run of 2026-12-21).** The tt run
+  passed the loop bench's 15-minute limit and the ss run stopped with "timestep too small" at
+  1.50 us, so signoff saw no value at two corners and called the fault an error, not a catch. With
+  60 fF the loop oscillates from the moment it closes, and both the op's pseudo-transient fallback
+  (10 us by default) and the 1.9 us run spent their time on small steps. Fix: a 300 ns run first,
+  with a 300 ns op fallback, reads the output differential over 265 to 295 ns in unity feedback
+  (healthy: 0.5 to 3 uV peak to peak; faulted: 33 to 341 mV); above 20 mV, or a run that stops
+  early, the loop is linearised at once around its nominal levels (boosted gates at their side
+  plus 0.8 VDD, the CMFB node where a first op puts the output CM at VCMO).
+  Faulted runs then take about 3 minutes and read 16.5, 22.1 and 14.5 deg at tt, ss and ff
+  (extracted core, hand-run copies of the fault, 2026-12-21). The healthy path runs as before,
+  but after the check its operating point lands elsewhere: tt margins 73.2 / 58.3 deg against
+  70.1 / 56.4 (signoff sim ... loop --corner tt, 2026-12-21). The snapshots differ in the
+  residue they hold (output differential 0.528 V against 0.479 V in state A; the output CM still
+  moves 4 to 8 mV a cycle in both), and the margins follow the output level. The bench states its
+  target as the full 0.5 V swing, which both runs are near; the spread of about 3 deg is the
+  bench's own uncertainty.
 - **Transient fallback in the operating points.** The loop and settle decks' first op (to read
   vbcm) and the switch bench's leakage ops converged only through ngspice's transient fallback.
   Fix: vbcm read from a short transient; the leakage ops hold the summing nodes at VCMI and the
