@@ -20,13 +20,15 @@
 * cbot (= a) rather than vss, and mgc cascodes the gate pull-down while g sits above VDD.
 * The pmos devices on ct have their n-well on ct (drawn as their own well); mxp's is on vdd.
 
-* bootgate: 8 MOSFETs + 1 cap_cmim. cbw is the side of the square boost capacitor: 7 um (75 fF)
-* keeps cb / (cb + Cg + Cpar) above 0.8 for up to about 2 um of switch width.
-.subckt bootgate a g on on_b vdd vss cbw=7u
-xcb   ct cbot cap_cmim w={cbw} l={cbw}
-* charges ct to vdd while off (1 um: 120 fF in well under the 2.5 ns gap at ss); gate on g, so it
-* shuts itself while g = ct (on)
-xmchg ct g vdd ct sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* bootgate: 8 MOSFETs + 1 cap_cmim. The boost capacitor is cbw x cbl: 7 um square (75 fF) keeps
+* cb / (cb + Cg + Cpar) above 0.8 for up to about 2 um of switch width with short gate wiring.
+* Drawn wiring on g and ct counts with Cg, at about 1 fF per um of switch gate against 15 to 30 fF
+* of wire in the drawn core, so a wide switch costs little boost and a long route costs much.
+.subckt bootgate a g on on_b vdd vss cbw=7u cbl=7u
+xcb   ct cbot cap_cmim w={cbw} l={cbl}
+* charges ct to vdd while off (2 um with mbotoff: up to 300 fF within the 2.5 ns gap at ss); gate
+* on g, so it shuts itself while g = ct (on)
+xmchg ct g vdd ct sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * connects ct to the switch gate while on; 1 um: g rises within about 1 ns
 xmtop g x ct ct sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * mxp / mxn: an inverter from on, its low rail on cbot. Off: x = vdd = ct, mtop off at once (a
@@ -37,18 +39,18 @@ xmxp  x on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 xmxn  x on cbot vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * puts the capacitor bottom on a while on (gate boosted, so it conducts at any a)
 xmbot cbot g a vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* discharges the capacitor bottom while off
-xmbotoff cbot on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* discharges the capacitor bottom while off, in series with mchg's recharge
+xmbotoff cbot on_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * gate pull-down: mgc (gate vdd) keeps mgoff's drain below VDD while g = a + VDD; 1 um each:
-* g of up to 4 um of switch gates falls within 1 ns
+* 8 um of drawn switch gates are off (Vgs < 0.3 V) 0.9 ns after the control edge at ss
 xmgc  g vdd ngc vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmgoff ngc on_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends bootgate
 
 * bootswitch: 9 MOSFETs + 1 cap_cmim. wsw is the switch width: 1 um (default, comparator input
 * mux) gives about 1.8 kohm at ss, 1.1 kohm at tt, mid-rail; 2 um about 0.9 kohm at ss.
-.subckt bootswitch a b on on_b vdd vss wsw=1u cbw=7u
-xbg   a g on on_b vdd vss bootgate cbw={cbw}
+.subckt bootswitch a b on on_b vdd vss wsw=1u cbw=7u cbl=7u
+xbg   a g on on_b vdd vss bootgate cbw={cbw} cbl={cbl}
 * main switch: minimum L for R_on; body on vss (p-substrate)
 xmsw  a g b vss sg13_lv_nmos w={wsw} l=0.13u ng=1 as={wsw*0.34u} ad={wsw*0.34u} ps={2*wsw+0.68u} pd={2*wsw+0.68u}
 .ends bootswitch

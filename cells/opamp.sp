@@ -19,9 +19,9 @@ xmn2  nb1 vcn vss vss sg13_lv_nmos w=0.5u l=1.6u ng=1 as=0.17p ad=0.17p ps=1.68u
 * triode at ff.
 xmn3  vcp vbn vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * m7 replica: m7's size and fingers at 10 uA, an eighteenth of m7's density, so r7 sits above
-* out1 and sets m5's share. Keep its fingers at m7's 2.25 um, because a single finger over
+* out1 and sets m5's share. Keep its fingers at m7's 4.5 um, because a single finger over
 * about 10 um has a much higher |Vth| in this model and would not track m7.
-xmr7  r7 r7 vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=4.1p ad=3.42p ps=26.1u pd=21u
+xmr7  r7 r7 vdd vdd sg13_lv_pmos w=18u l=0.2u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u
 * level shift, weak inversion at 10 uA
 xmnd  r7 r7 vcp vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 5 uA into the CMFB reference diode vbcm at the density of mcm; separate from vbn so that the
@@ -35,9 +35,9 @@ xmn4  r4 vbcm vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 * tail: 40 uA (4 x mb0); Vsd about 0.24 V at ss with the inputs at 0.35 V
 xm0   tail ibias vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=4.08p ad=4.08p ps=26u pd=26u
 * input pair: 20 uA each in weak inversion (gm/Id about 21 at ss): crossover 32 MHz at ss, low Vsg
-* for the tail, low 1/f; 4 um fingers
-xm1a  fa inp tail vdd sg13_lv_pmos w=64u l=0.3u ng=16 as=12.2p ad=12.2p ps=78.1u pd=78.1u
-xm1b  fb inn tail vdd sg13_lv_pmos w=64u l=0.3u ng=16 as=12.2p ad=12.2p ps=78.1u pd=78.1u
+* for the tail, low 1/f; 8 um fingers, in four ABBA groups
+xm1a  fa inp tail vdd sg13_lv_pmos w=64u l=0.3u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
+xm1b  fb inn tail vdd sg13_lv_pmos w=64u l=0.3u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u
 * fold sinks: 40 uA (4 x mn0), 20 from the pair and 20 through the cascode. The cascode current
 * equals half the tail, so the slewing current into Cc is the same in both directions and stays
 * 20 uA; less current here also means less noise from m3 and m6
@@ -46,26 +46,26 @@ xm3b  fb vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd
 * nmos cascodes: 20 uA
 xm4a  o1a vcn fa vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u
 xm4b  o1b vcn fb vss sg13_lv_nmos w=6u l=0.3u ng=2 as=2.04p ad=2.04p ps=13.4u pd=13.4u
-* pmos cascodes: 20 uA, wide for a low Vdsat (0.19 V at ff)
-xm5a  o1a vcp la vdd sg13_lv_pmos w=48u l=0.3u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u
-xm5b  o1b vcp lb vdd sg13_lv_pmos w=48u l=0.3u ng=16 as=9.18p ad=9.18p ps=60.1u pd=60.1u
+* pmos cascodes: 20 uA, wide for a low Vdsat (0.19 V at ff); 6 um fingers, four ABBA groups
+xm5a  o1a vcp la vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
+xm5b  o1b vcp lb vdd sg13_lv_pmos w=48u l=0.3u ng=8 as=10.9p ad=9.12p ps=63.6u pd=51u
 * pmos loads: 20 uA each, all of it under CMFB control (gate pd); L = 0.3 um keeps the pd node
-* small, whose pole sets the CMFB margin
-xm6a  la pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
-xm6b  lb pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
+* small, whose pole sets the CMFB margin; 5.5 um fingers, mpd the same
+xm6a  la pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.1u pd=23.5u
+xm6b  lb pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.1u pd=23.5u
 * CMFB mirror: mcm (gate cmfb) sinks 20 uA from the diode mpd, 1:1 into each m6. mcm is wide
 * (weak inversion) and 4.05 x mn4 at the same L: with the injection dummies below, 16.2 um puts
 * the extracted output CM between -9 mV at ss and +8 mV at ff
-xmpd  pd pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=6 as=4.99p ad=4.99p ps=32.1u pd=32.1u
+xmpd  pd pd vdd vdd sg13_lv_pmos w=22u l=0.3u ng=4 as=5.83p ad=4.18p ps=35.1u pd=23.5u
 xmcc  pd vcn pdc vss sg13_lv_nmos w=4u l=0.3u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmcm  pdc cmfb vss vss sg13_lv_nmos w=16.2u l=1u ng=4 as=4.13p ad=4.13p ps=26.3u pd=26.3u
 
 * STAGE 2
 * pmos common source, 180 uA at tt: 18 um is narrow enough to raise Vsg at ff for the stage-1
 * pmos stack (70 mV left on m5) and wide enough for 59 mV of Vsd - Vdsat at ss with the output
-* at 0.85 V
-xm7a  outp o1a vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
-xm7b  outn o1b vdd vdd sg13_lv_pmos w=18u l=0.2u ng=8 as=3.83p ad=3.83p ps=25.7u pd=25.7u
+* at 0.85 V; 4.5 um fingers, ABBA about the replica
+xm7a  outp o1a vdd vdd sg13_lv_pmos w=18u l=0.2u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u
+xm7b  outn o1b vdd vdd sg13_lv_pmos w=18u l=0.2u ng=4 as=4.77p ad=3.42p ps=29.1u pd=19.5u
 * nmos loads: 12 x mn0; Vds >= 0.35 V at the lowest output
 xm8a  outp vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 xm8b  outn vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=6 as=5.44p ad=5.44p ps=34.7u pd=34.7u

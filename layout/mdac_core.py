@@ -2,7 +2,7 @@ import os
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "layout", "mdac_core.gds")
+OUT = globals().get("gds") or os.path.join(ROOT, "build", "layout", "mdac_core.gds")
 
 PORTS = """vinp vinn refp refn vcmi vcmo outp outn ta sa ia ia_b oa oa_b fa fa_b upa1 upa1_b
 dna1 dna1_b upa2 upa2_b dna2 dna2_b tb sb ib ib_b ob ob_b fb fb_b upb1 upb1_b dnb1 dnb1_b upb2
@@ -114,7 +114,7 @@ def shapes_of(cell, layer):
 # Metal3 track of its net in the channel below its row.
 drops = []       # (row, net, x, y, metal)
 wells = []       # (row, body, x0, x1)
-m4_used = []     # (x, y0, y1)
+m4_used = []     # (x, y0, y1, net)
 rows = []
 
 # DEVICES
@@ -173,6 +173,9 @@ def device_row(row, x, y, items, kind):
     height, last_tap, body_now, well_start = 0.0, -99.0, None, x
     x += 1.0
     for item in items:
+        if item[0] == "at":
+            x = max(x, origin.get(item[1], 0.0))
+            continue
         if devices[item[0]]["model"] == "rppd":
             x, h = resistor(item[0], x + 1.0, y, row)
             height = max(height, h)
@@ -191,6 +194,7 @@ def device_row(row, x, y, items, kind):
             x = tap("n" if kind == "p" else "p", body if kind == "p" else "vss", x + 0.7, y, row) + 0.3
             last_tap = x
         x += 0.7
+        origin[name] = x
         right, finger = mos(name, x, y, row, **extra)
         height = max(height, finger + 0.6)
         x = right + 0.3
@@ -298,11 +302,16 @@ def cap_array(row, x, y):
 
 # PLACEMENT
 
+# Each group of boosted switches starts above its own boost ("at": no further left than that
+# device's x in the trial placement below), so that gate wires run straight down.
 SIDES = ["ap", "bp", "bn", "an"]
+origin = {}      # device -> x of its first finger
 switch_row = []
 for s in SIDES:
-    switch_row += [("xmt" + s,), ("xms" + s,), ("xmi%s1" % s,), ("xmi%s2" % s,), ("xmi%sf" % s,),
-                   ("xmo%s1" % s,), ("xmo%s2" % s,), ("xmf" + s,), ("xdn%s1" % s,), ("xdn%s2" % s,)]
+    switch_row += [("xmt" + s,), ("xms" + s,), ("at", "xgi%s_xmxn" % s), ("xmi%s1" % s,),
+                   ("xmi%s2" % s,), ("xmi%sf" % s,), ("at", "xgo%s_xmxn" % s), ("xmo%s1" % s,),
+                   ("xmo%s2" % s,), ("at", "xgf%s_xmxn" % s), ("xmf" + s,), ("xdn%s1" % s,),
+                   ("xdn%s2" % s,)]
 
 op = lambda n: "xop_" + n
 # the m7 replica sits between the two m7 groups, at m7's finger width
@@ -320,19 +329,22 @@ opamp_n = ([dummy(op("xm3a"), "n")] + interleave(op("xm3a"), op("xm3b")) + inter
            + [(op("xrza"),), (op("xrzb"),)])
 opamp_c = [op(n) for n in ("xcca", "xccb", "xccp", "xccn", "xccg", "xcsp", "xcsn")]
 
+# Each boost keeps its devices together, so that its x, ct and g wires stay a few um long: the
+# mxp of a boost sits in the vdd well next to its own ct well, with the side's DAC pmos.
 BOOSTS = ["xg%s%s" % (kind, s) for s in SIDES for kind in "iof"]
 boost_p = []
-for b in BOOSTS:
-    boost_p += [(b + "_xmchg",), (b + "_xmtop",)]
-boost_p += [(b + "_xmxp",) for b in BOOSTS]
-boost_p += [("xdp%s%d" % (s, k),) for s in SIDES for k in (1, 2)]
+for s in SIDES:
+    i, o, f = ("xg%s%s" % (kind, s) for kind in "iof")
+    boost_p += [("at", i + "_xmxn"), (i + "_xmchg",), (i + "_xmtop",), (i + "_xmxp",),
+                ("xdp%s1" % s,), ("xdp%s2" % s,), (o + "_xmxp",), (o + "_xmtop",), (o + "_xmchg",),
+                (f + "_xmchg",), (f + "_xmtop",), (f + "_xmxp",)]
 boost_n = []
 for b in BOOSTS:
     boost_n += [(b + n,) for n in ("_xmxn", "_xmbot", "_xmbotoff", "_xmgc", "_xmgoff")]
 boost_c = [b + "_xcb" for b in BOOSTS]
 
 
-placed = {n for row in (switch_row, opamp_p, opamp_n, boost_p, boost_n) for n, *_ in row}
+placed = {n for row in (switch_row, opamp_p, opamp_n, boost_p, boost_n) for n, *_ in row if n != "at"}
 placed |= {"x" + n for line in ARRAY for n in line} | set(opamp_c) | set(boost_c)
 missing = set(devices) - placed
 if missing:
@@ -340,19 +352,33 @@ if missing:
 
 
 PITCH = {"array": 1.0}
+CLOCKS = ("ck1", "ck1b", "ck2", "ck2b")
+SLACK = 6.0      # how far a spine may sit from its net's middle x
+# Summing nodes and top plates get no track beside them and 1.5 um to the next Metal4: a boosted
+# gate track beside sin put 2.7 fF on it and moved the settled residue by 28 mV at ss.
+QUIET = {"sin", "sip", "tap", "tan", "tbp", "tbn"}
+# Only the switch and boost rows share track levels. Packed op-amp channels moved the extracted
+# output common mode at ss from -9 to -14 mV, past the 10 mV that the loop bench accepts, so the
+# op-amp rows and the array keep a level for each net.
+PACKED = ("switch", "boost_n", "boost_p", "boost_c")
+levels = {}      # (row, net) -> track index below the row
 
 
 def channel_depth(row):
-    nets = {n for r, n, *_ in drops if r == row}
-    return 1.2 + PITCH.get(row, 0.5) * (len(nets) + 1)
+    used = [i for (r, _), i in levels.items() if r == row]
+    return 1.2 + PITCH.get(row, 0.5) * (max(used) + 2)
 
 
-plan = [("array", "c", None), ("switch", "n", switch_row), ("opamp_p", "p", opamp_p),
-        ("opamp_n", "n", opamp_n), ("opamp_c", "c", opamp_c), ("boost_p", "p", boost_p),
-        ("boost_n", "n", boost_n), ("boost_c", "c", boost_c)]
+# The boost rows sit right under the switches they drive: every fF on a boosted gate or on a
+# boost capacitor's top takes its share of the boost (a 200 um gate route cost 0.25 V of Vgs at ss).
+plan = [("array", "c", None), ("switch", "n", switch_row), ("boost_n", "n", boost_n),
+        ("boost_p", "p", boost_p), ("boost_c", "c", boost_c), ("opamp_p", "p", opamp_p),
+        ("opamp_n", "n", opamp_n), ("opamp_c", "c", opamp_c)]
 
 
 def finger(item):
+    if item[0] == "at":
+        return 0.0
     name, extra = item[0], item[1] if len(item) > 1 else {}
     spec = devices[name]
     if spec["model"] == "rppd":
@@ -360,15 +386,82 @@ def finger(item):
     return extra.get("w", spec["w"]) / extra.get("ng", spec["ng"])
 
 
-y = 0.0
-for row, kind, items in plan:
-    if kind == "c" and items is None:
-        cap_array(row, 0.0, 0.0)
-    elif kind == "c":
-        cap_row(row, 2.0, y - max(devices[n]["l"] for n in items) - 1.2 - 1.5, items)
-    else:
-        device_row(row, 0.0, y - max(finger(i) for i in items) - 0.6 - 1.5, items, kind)
-    y = rows[-1]["y"] - 0.8 - channel_depth(row)
+def place(depth):
+    y = 0.0
+    for row, kind, items in plan:
+        if kind == "c" and items is None:
+            cap_array(row, 0.0, 0.0)
+        elif kind == "c":
+            cap_row(row, 2.0, y - max(devices[n]["l"] for n in items) - 1.2 - 1.5, items)
+        else:
+            device_row(row, 0.0, y - max(finger(i) for i in items) - 0.6 - 1.5, items, kind)
+        y = rows[-1]["y"] - 0.8 - depth(row)
+
+
+# TRACKS
+
+# A trial placement gives every terminal's x (rows never move sideways). Nets whose x ranges are
+# apart then share a track level, so the channels stay shallow and spines short; a net that
+# spans rows keeps room for its spine within SLACK of its middle.
+def free(taken, level, x0, x1):
+    return all(x1 + 0.8 < a or x0 - 0.8 > b for a, b in taken.get(level, []))
+
+
+final = top
+for trial in range(2):
+    # the first trial gives the boosts' x to the switch row's "at" items
+    drops.clear()
+    wells.clear()
+    rows.clear()
+    top = ly.create_cell("trial")
+    place(lambda row: 0.0)
+    if trial == 0:
+        ly.delete_cell_rec(top.cell_index())
+spans = {}
+for r, net, x, *_ in drops:
+    spans.setdefault(net, {}).setdefault(r, []).append(x)
+middle = {}
+for net, by_row in spans.items():
+    xs = sorted(x for r in by_row.values() for x in (min(r), max(r)))
+    middle[net] = xs[len(xs) // 2]
+for info in rows:
+    row = info["row"]
+    order = []
+    for r, net, *_ in drops:
+        if r == row and net not in order:
+            order.append(net)
+    # Clock tracks go nearest the row, ahead of the rail. A clock gate drop that ran down the
+    # whole channel beside the CMFB switches' drops put 1 to 2 fF on the sense nodes.
+    order = [n for n in order if n in CLOCKS] + [n for n in order if n not in CLOCKS]
+    if row not in PACKED:
+        levels.update({(row, net): i for i, net in enumerate(order)})
+        continue
+    order = ([n for n in order if n in CLOCKS or n in QUIET]
+             + [n for n in order if n not in CLOCKS and n not in QUIET])
+    taken = {}   # level -> reserved (x0, x1)
+    for net in order:
+        xs = spans[net][row]
+        x0, x1 = min(xs), max(xs)
+        if len(spans[net]) > 1:
+            x0, x1 = min(x0, middle[net] - SLACK), max(x1, middle[net] + SLACK)
+        near = (-1, 0, 1) if net in QUIET else (0,)
+        i = 0
+        while not all(free(taken, i + k, x0, x1) for k in near if i + k >= 0):
+            i += 1
+        for k in near:
+            if i + k >= 0:
+                taken.setdefault(i + k, []).append((x0, x1))
+        levels[(row, net)] = i
+ly.delete_cell_rec(top.cell_index())
+top = final
+drops.clear()
+wells.clear()
+m4_used.clear()
+rows.clear()
+place(channel_depth)
+for r, net, x, *_ in drops:
+    if not min(spans[net][r]) <= x <= max(spans[net][r]):
+        raise RuntimeError("%s moved after the trial placement in row %s" % (net, r))
 
 # WELLS
 
@@ -378,21 +471,13 @@ for row, body, x0, x1 in wells:
 
 # CHANNELS
 
-CLOCKS = ("ck1", "ck1b", "ck2", "ck2b")
 tracks = {}      # (row, net) -> [y, x0, x1]
 for info in rows:
     row = info["row"]
-    order = []
-    for r, net, x, *_ in drops:
-        if r == row and net not in order:
-            order.append(net)
-    # Clock tracks go nearest the row, ahead of the rail. A clock gate drop that ran down the
-    # whole channel beside the CMFB switches' drops put 1 to 2 fF on the sense nodes.
-    order = [n for n in order if n in CLOCKS] + [n for n in order if n not in CLOCKS]
     y0 = info["y"] - (1.2 if info["kind"] != "c" else 0.8)
-    for i, net in enumerate(order):
+    for net in {n for r, n, *_ in drops if r == row}:
         xs = [x for r, n, x, *_ in drops if r == row and n == net]
-        tracks[(row, net)] = [y0 - PITCH.get(row, 0.5) * i, min(xs), max(xs)]
+        tracks[(row, net)] = [y0 - PITCH.get(row, 0.5) * levels[(row, net)], min(xs), max(xs)]
 
 for row, net, x, ydrop, metal in drops:
     yt = tracks[(row, net)][0]
@@ -402,27 +487,26 @@ for row, net, x, ydrop, metal in drops:
     else:
         rect("m4", x - 0.1, ydrop, x + 0.1, yt - 0.145)
         cut("v3", x, yt)
-        m4_used.append((x, yt - 0.145, ydrop))
+        m4_used.append((x, yt - 0.145, ydrop, net))
 
 # SPINES
 
 order = [info["row"] for info in rows]
-nets = sorted({net for _, net in tracks})
+nets = sorted({net for _, net in tracks}, key=lambda net: (net not in QUIET, net))
 for net in nets:
     present = [(tracks[(row, net)], row) for row in order if (row, net) in tracks]
     if len(present) < 2:
         continue
     ys = [t[0] for t, _ in present]
     low, high = min(ys) - 0.145, max(ys) + 0.145
-    xs = sorted(x for t, _ in present for x in t[1:])
-    middle = xs[len(xs) // 2]
-    for step in range(2000):
-        x = round(middle + 0.5 * ((step + 1) // 2) * (1 if step % 2 else -1), 2)
-        if x >= 0.5 and all(abs(x - xo) >= 0.5 or high < y0 - 0.3 or low > y1 + 0.3 for xo, y0, y1 in m4_used):
+    for step in range(int(4 * SLACK) + 1):
+        x = round(middle[net] + 0.5 * ((step + 1) // 2) * (1 if step % 2 else -1), 2)
+        if x >= 0.5 and all(abs(x - xo) >= (1.5 if QUIET & {net, other} else 0.5)
+                            or high < y0 - 0.3 or low > y1 + 0.3 for xo, y0, y1, other in m4_used):
             break
     else:
         raise RuntimeError("no free Metal4 column for %s" % net)
-    m4_used.append((x, low, high))
+    m4_used.append((x, low, high, net))
     rect("m4", x - 0.1, low, x + 0.1, high)
     for track, _ in present:
         cut("v3", x, track[0])
