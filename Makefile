@@ -10,6 +10,10 @@ IVERILOG   := iverilog -g2012
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 
+# the whole-converter benches of one make run share a pool of six deck slots (benches/adcrun.tcl)
+export ADC_DECK_POOL ?= $(CURDIR)/build/deckpool
+export ADC_DECK_SLOTS ?= 6
+
 LOGIC_SRC  := rtl/sequencer.sv benches/tester_top.sv
 # long runs print each whole-converter deck's progress, then their wall and CPU time
 PROGRESS   := tclsh benches/progress.tcl
@@ -77,6 +81,7 @@ unit: logic
 test: unit signoff
 
 signoff: logic layout
+	@rm -rf $(ADC_DECK_POOL)
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  n=$$(basename $$c .toml); start=$$(date +%s); echo "== signoff run $$c"; \
 	  signoff run $$c; rc=$$?; \

@@ -5,10 +5,9 @@ namespace eval adcrun {
     # Gear integration, because the trapezoidal rule rang on the stiff cap_cmim series nodes.
     # xtrtol=7 restores the truncation tolerance that XSPICE bridges lower to 1, which doubled the
     # Newton iterations for no accuracy these decks need.
-    # Not KLU: it factors these matrices four times faster, but the resumed decks' .ic on nodes
-    # without capacitance (between two ladder resistors, on a source) stop it with "doAnalyses: out
-    # of memory".
-    variable options "method=gear reltol=1e-3 xtrtol=7"
+    # KLU: with the extracted core's parasitic capacitors the default solver spent half of an ss
+    # deck in factoring (308 of 598 s, KLU 15 s).
+    variable options "method=gear reltol=1e-3 xtrtol=7 klu"
     variable tstep 1n
     variable tmax 1n
     # Breakpoints every 0.25 ns for 5 ns after each clock edge, on a node of its own, where the
@@ -16,6 +15,15 @@ namespace eval adcrun {
     # "timestep too small".
     variable grid_step 0.25
     variable grid_span 5.0
+    # Slow transistors switch the gap's edges later: resumed decks at ss stopped 5.6 ns after a
+    # rising edge, so bursts at ss corners last 10 ns.
+    variable grid_span_slow 10.0
+    # At ss in the supply ramp the gap's edges come later than 5 ns after the clock edge (a stop at
+    # 758 ns, 8.4 ns after one): until reset ends, bursts every 0.5 ns for 12 ns.
+    variable ramp_grid_step 0.5
+    variable ramp_grid_span 12.0
+    # A deck that still stops with "timestep too small" is run once more with this largest step.
+    variable retry_tmax 0.25n
 
     # TIMING (ns)
     variable period 100.0
@@ -178,11 +186,12 @@ proc adcrun::vin_pwl {program starts initial {vcm 0.6}} {
     return [list [points $plus] [points $minus]]
 }
 
-# One period of the time grid, bursts after both clock edges; clock is the rising edge's delay
-proc adcrun::grid_pwl {clock} {
+# One period of the time grid, bursts of SPAN ns after both clock edges; clock is the rising
+# edge's delay
+proc adcrun::grid_pwl {clock {span 5.0}} {
     variable period
     variable grid_step
-    variable grid_span
+    set grid_span $span
     set bursts [lsort -real [list [expr {fmod($clock, $period)}] \
                                   [expr {fmod($clock + $period / 2, $period)}]]]
     set pairs {0.0 0}
@@ -196,6 +205,30 @@ proc adcrun::grid_pwl {clock} {
         }
     }
     lappend pairs $period 0
+    set text {}
+    foreach {t v} $pairs {
+        lappend text [format "%gn %g" $t $v]
+    }
+    return [join $text]
+}
+
+# Grid bursts after every clock edge from 0 to UNTIL ns, written out (no repeat)
+proc adcrun::ramp_grid_pwl {clock until} {
+    variable period
+    variable ramp_grid_step
+    variable ramp_grid_span
+    set pairs {0.0 0}
+    set burst [expr {fmod($clock, $period / 2)}]
+    while {$burst < $until} {
+        set level 0
+        for {set t $burst} {$t <= $burst + $ramp_grid_span + 1e-9} {set t [expr {$t + $ramp_grid_step}]} {
+            if {$t > [lindex $pairs end-1] + 1e-9} {
+                lappend pairs $t [expr {$level ? 0.001 : 0}]
+            }
+            set level [expr {!$level}]
+        }
+        set burst [expr {$burst + $period / 2}]
+    }
     set text {}
     foreach {t v} $pairs {
         lappend text [format "%gn %g" $t $v]
@@ -253,10 +286,15 @@ proc adcrun::deck_text {name program args} {
     }
     lassign [vin_pwl $program $starts $initial] plus minus
 
+    variable grid_span
+    variable grid_span_slow
+    set span [expr {[string match ss* [env SIGNOFF_CORNER]] ? $grid_span_slow : $grid_span}]
     if {$start in {power quick}} {
         set supply "pwl(0 0 ${ramp}n $vdd)"
+        set ramp_grid "vgridr gridr 0 pwl([ramp_grid_pwl $clock [expr {$reset + 50.0}]])\nrgridr gridr 0 1meg\n"
     } else {
         set supply "pwl(0 $vdd)"
+        set ramp_grid ""
     }
     if {[dict get $settings store]} {
         set stop [hand_off_time $end]
@@ -312,9 +350,9 @@ vrst rstn 0 pwl(0 0 ${reset}n 0 [expr {$reset + 1}]n $vdd)
 xadc vdd 0 vinp vinn refp refn clk trk sel msel nfrc fh_n fm_n dh dm cyclic_adc
 
 * TIME GRID
-vgrid grid 0 pwl([grid_pwl $clock]) r=0
+vgrid grid 0 pwl([grid_pwl $clock $span]) r=0
 rgrid grid 0 1meg
-
+$ramp_grid
 * SEQUENCER AND TESTER
 abr_in \[clk rstn dh dm\] \[d_clk d_rstn d_dh d_dm\] bridge_in
 .model bridge_in adc_bridge in_low=[expr {$vdd / 2}] in_high=[expr {$vdd / 2}] rise_delay=1p fall_delay=1p
@@ -373,6 +411,7 @@ proc adcrun::on_output {name channel log} {
             dict set status $name 0
         }
         close $log
+        give_slot [dict get $adcrun::taken $name]
         incr running -1
     }
 }
@@ -398,12 +437,59 @@ proc adcrun::start {dir name} {
     incr running
 }
 
+# DECK POOL
+# ADC_DECK_POOL names a folder that every bench of a sign-off run shares, ADC_DECK_SLOTS how many
+# decks they may run at once in all; a slot is a file that holds its owner's process id. More
+# ngspice processes than cores cost CPU time as well as wall time (a deck's load time per Newton
+# iteration doubled with 13 of them on 8 cores).
+proc adcrun::pool {} {
+    if {![info exists ::env(ADC_DECK_POOL)] || $::env(ADC_DECK_POOL) eq ""} {
+        return {}
+    }
+    set slots [expr {[info exists ::env(ADC_DECK_SLOTS)] ? $::env(ADC_DECK_SLOTS) : ""}]
+    if {![string is integer -strict $slots] || $slots < 1} {
+        fail "ADC_DECK_SLOTS must be a positive integer, not '$slots'"
+    }
+    file mkdir $::env(ADC_DECK_POOL)
+    return [list $::env(ADC_DECK_POOL) $slots]
+}
+
+# A free slot's file, "" when all are taken, "none" without a pool
+proc adcrun::take_slot {pool} {
+    if {$pool eq ""} {
+        return none
+    }
+    lassign $pool folder slots
+    for {set k 1} {$k <= $slots} {incr k} {
+        set path [file join $folder slot$k]
+        if {![catch {read_file $path} owner]} {
+            set owner [string trim $owner]
+            if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
+                catch {file delete $path}
+            }
+        }
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel [pid]
+            close $channel
+            return $path
+        }
+    }
+    return ""
+}
+
+proc adcrun::give_slot {path} {
+    if {$path ni {none ""}} {
+        catch {file delete $path}
+    }
+}
+
 # Runs the named decks in parallel, one ngspice thread each, at most ADC_DECK_JOBS at a time
-# (all of them when it is not set); fails when any simulation failed
-proc adcrun::run_decks {dir names} {
+# (all of them when it is not set) and within the pool's slots
+proc adcrun::run_pass {dir names} {
     variable running 0
     variable status {}
     variable timers {}
+    variable taken {}
     set jobs [llength $names]
     if {[info exists ::env(ADC_DECK_JOBS)] && $::env(ADC_DECK_JOBS) ne ""} {
         set jobs $::env(ADC_DECK_JOBS)
@@ -411,16 +497,55 @@ proc adcrun::run_decks {dir names} {
             fail "ADC_DECK_JOBS must be a positive integer, not '$jobs'"
         }
     }
+    set pool [pool]
     set queue $names
     while {[llength $queue] || $running > 0} {
         while {[llength $queue] && $running < $jobs} {
+            set slot [take_slot $pool]
+            if {$slot eq ""} {
+                break
+            }
+            dict set taken [lindex $queue 0] $slot
             start $dir [lindex $queue 0]
             set queue [lrange $queue 1 end]
         }
+        set wake [after 2000 {set adcrun::running $adcrun::running}]
         vwait adcrun::running
+        after cancel $wake
     }
     foreach timer $timers {
         after cancel $timer
+    }
+    return $status
+}
+
+# The deck text with the largest step of its tran line set to TMAX
+proc adcrun::with_tmax {text tmax} {
+    if {[regsub -all -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $tmax" text] != 1} {
+        fail "deck has no single 'tran step stop start tmax' line"
+    }
+    return $text
+}
+
+# Runs the decks; a deck stopped by "timestep too small" runs once more with the largest step
+# cut to retry_tmax, its first log kept as run_first.log. Fails when any simulation failed.
+proc adcrun::run_decks {dir names} {
+    variable retry_tmax
+    set status [run_pass $dir $names]
+    set again {}
+    foreach name $names {
+        set text [read_file [file join $dir $name run.log]]
+        if {[dict get $status $name] ne "timeout" && [regexp {[Tt]imestep too small} $text]} {
+            set deck [file join $dir $name]
+            file rename -force [file join $deck run.log] [file join $deck run_first.log]
+            file delete [file join $deck tester.log] [file join $deck tester.rec]
+            write_file [file join $deck run.sp] [with_tmax [read_file [file join $deck run.sp]] $retry_tmax]
+            puts "deck $name stopped with \"timestep too small\"; run again with tmax $retry_tmax"
+            lappend again $name
+        }
+    }
+    if {[llength $again]} {
+        set status [dict merge $status [run_pass $dir $again]]
     }
     set failed {}
     foreach name $names {
@@ -467,10 +592,25 @@ proc adcrun::deck_cost {text} {
         rate [expr {[dict get $cost cpu_s] / $sim_us}]]
 }
 
+# CPU seconds of an attempt that stopped early
+proc adcrun::first_cpu {text} {
+    if {![regexp -line {^Total analysis time \(seconds\)\s*=\s*(\S+)} $text -> value] ||
+        ![string is double -strict $value]} {
+        fail "first attempt's log has no analysis time"
+    }
+    return $value
+}
+
 # Prints each deck's cost as figures; returns the decks' CPU seconds
 proc adcrun::report_cost {dir names} {
     set total 0.0
     foreach name $names {
+        set first [file join $dir $name run_first.log]
+        if {[file exists $first]} {
+            set spent [first_cpu [read_file $first]]
+            puts [format "%s_first_attempt_cpu_s = %s" $name $spent]
+            set total [expr {$total + $spent}]
+        }
         set cost [deck_cost [read_file [file join $dir $name run.log]]]
         foreach key {mosfets sim_us points rejected cpu_s} {
             puts [format "%s_%s = %s" $name $key [dict get $cost $key]]
@@ -572,12 +712,17 @@ proc adcrun::read_state {text} {
 # Nodes that a resumed deck drives itself: the tester reset, the time grid, the bridges from the
 # sequencer and the bench's sources. The bridges start from 0 V in the operating point and reach
 # the sequencer's reset levels, which are its idle levels, 0.6 ns later, inside the first clock
-# period of the deck.
+# period of the deck. The reference ladder's inner nodes go too: a node between two resistors has
+# no capacitance, an .ic there stops KLU ("doAnalyses: out of memory"), and the op finds them
+# from REFP and REFN.
 proc adcrun::resumable {state} {
-    foreach node {rstn grid trk sel msel nfrc fh_n fm_n ready vsrc0 vsrc refp_s refn_s vinp_s vinn_s clk_s} {
+    foreach node {rstn grid gridr trk sel msel nfrc fh_n fm_n ready vsrc0 vsrc refp_s refn_s vinp_s vinn_s clk_s} {
         if {![dict exists $state $node]} {
             fail "state has no node $node"
         }
+        dict unset state $node
+    }
+    foreach node [dict keys $state xadc.xlad.*] {
         dict unset state $node
     }
     return $state

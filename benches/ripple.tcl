@@ -149,12 +149,26 @@ proc ripple::main {} {
     set dir [adcrun::env SIGNOFF_DIR]
     set images [adcrun::build_tester $dir]
 
-    # One deck a sample: supply ramp, a short wait, the clean conversion, then the rippled ones
-    set program [lmap label $labels {list cv [expr {$label eq "clean" ? "clean" : "d$label"}] $vin {}}]
-    lassign [adcrun::schedule $program quick] - starts
-    set windows [windows $labels $starts]
-    set ripple [pwl [lmap window $windows {lrange $window 1 end}]]
-    set tables [table $windows $starts $labels]
+    # POWER-UP AND THE CLEAN CONVERSION
+    set plan [adcrun::write_deck $dir rip [list [list cv clean $vin {}]] [dict get $images quick] \
+        start quick store 1]
+    adcrun::run_decks $dir rip
+    set records [adcrun::check_schedule $dir rip $plan]
+    set state [adcrun::resumable [adcrun::read_state [adcrun::read_file [file join $dir rip state.raw]]]]
+
+    # RIPPLED CONVERSIONS
+    # One deck each, started from the power-up deck's node voltages
+    set plans {}
+    set tables {}
+    foreach k [lsearch -all -inline -not $labels clean] {
+        set program [list [list cv d$k $vin {}]]
+        lassign [adcrun::schedule $program resume] - starts
+        set windows [windows [list $k] $starts]
+        dict set tables $k [dict get [table $windows $starts [list $k]] $k]
+        set ripple [pwl [lmap window $windows {lrange $window 1 end}]]
+        dict set plans d$k [adcrun::write_deck $dir d$k $program [dict get $images resume] \
+            start resume state $state initial $vin ripple $ripple]
+    }
     check_table $tables
     puts "rippled conversions: delay from the first rising clock edge; time from the end of the"
     puts "last edge to the end of phase 10 and 11 (ns)"
@@ -162,10 +176,20 @@ proc ripple::main {} {
     dict for {label leads} $tables {
         puts [format "  %5.1f   %7.1f  %7.1f  %7.1f  %7.1f" [lindex $delays $label] {*}$leads]
     }
-    set plan [adcrun::write_deck $dir rip $program [dict get $images quick] start quick ripple $ripple]
-    adcrun::run_decks $dir rip
-    set records [adcrun::check_schedule $dir rip $plan]
+    adcrun::run_decks $dir [dict keys $plans]
+    set worst 0.0
+    dict for {name plan} $plans {
+        lappend records {*}[adcrun::check_schedule $dir $name $plan]
+        lassign [adcrun::held_error [adcrun::read_file [file join $dir $name run.log]] $state] error node
+        puts [format "deck %s starts %.3f mV off the power-up state at worst (%s)" \
+            $name [expr {1e3 * $error}] $node]
+        set worst [expr {max($worst, $error)}]
+    }
+    if {$worst > $adcrun::held_limit} {
+        adcrun::fail [format "a rippled deck left the power-up state by %.1f mV" [expr {1e3 * $worst}]]
+    }
 
+    # SHIFTS
     set x {}
     foreach record $records {
         puts "record [convfig::record_line $record]"
@@ -192,7 +216,7 @@ proc ripple::main {} {
     }
     puts "shift_lsb = [convfig::worst_abs $shifts]"
     puts [format "x_shift_lsb = %.3f" [convfig::worst_abs $x_shifts]]
-    set cpu [adcrun::report_cost $dir rip]
+    set cpu [adcrun::report_cost $dir [concat rip [dict keys $plans]]]
     puts [format "decks_cpu_s = %.0f" $cpu]
     puts "ripple wall time [expr {[clock seconds] - $started}] s"
 }

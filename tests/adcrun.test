@@ -66,6 +66,22 @@ test grid-1.1 {time grid bursts after both clock edges, in either clock phase} -
     set result
 } -result {43 50 0 100 1 44 30 80 100 1}
 
+test grid-1.3 {bursts of 10 ns: twice the breakpoints, the last 10 ns after the edge} -body {
+    set times [lmap p [pairs [adcrun::grid_pwl 50 10.0]] {lindex $p 0}]
+    list [llength $times] [lsearch -exact -inline -real $times 60] [lsearch -exact -inline -real $times 60.25]
+} -result {83 60 {}}
+
+test grid-1.2 {ramp grid: 12 ns bursts after every edge up to a given time, either clock phase} -body {
+    set result {}
+    foreach clock {50 30} {
+        set times [lmap p [pairs [adcrun::ramp_grid_pwl $clock 1270]] {lindex $p 0}]
+        lappend result [llength $times] [lindex $times 1] [lsearch -exact -inline -real $times [expr {$clock + 12}]] \
+            [lsearch -exact -inline -real $times [expr {$clock + 12.5}]] [lindex $times end] \
+            [expr {[lsort -real -unique $times] eq $times}]
+    }
+    set result
+} -result {650 0.5 62 {} 1262 1 626 30 42 {} 1242 1}
+
 # TESTER AND DECK
 
 test ready-1.1 {the wait comes from the RTL} -body {
@@ -95,6 +111,85 @@ test deck-1.2 {a power-up deck ramps and stores its last 2 ns at the hand-off in
     array unset ::env
     array set ::env [array get saved]
 } -result {1 1 1 0}
+
+test deck-1.4 {an ss deck's grid bursts last 10 ns, a tt deck's 5 ns} -setup {
+    array set saved [array get ::env]
+} -body {
+    set result {}
+    foreach corner {ss tt} {
+        array set ::env [list SIGNOFF_VDD 1.2 SIGNOFF_CORNER $corner SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice]
+        lassign [adcrun::deck_text d {{cv a 0.1 {}}} start resume] text
+        regexp -line {^vgrid grid 0 pwl\((.*)\) r=0$} $text -> points
+        set times [lmap p [pairs $points] {lindex $p 0}]
+        lappend result [lsearch -exact -inline -real $times 40] [lsearch -exact -inline -real $times 35]
+    }
+    set result
+} -cleanup {
+    array unset ::env
+    array set ::env [array get saved]
+} -result {40 35 {} 35}
+
+test deck-1.3 {only power-up decks carry the ramp grid, up to 50 ns after reset} -setup {
+    array set saved [array get ::env]
+    array set ::env {SIGNOFF_VDD 1.2 SIGNOFF_CORNER tt SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice}
+} -body {
+    lassign [adcrun::deck_text d {{cv a 0.1 {}}} store 1] power
+    lassign [adcrun::deck_text d {{cv a 0.1 {}}} start resume] resumed
+    regexp -line {^vgridr gridr 0 pwl\((.*)\)$} $power -> points
+    list [lindex [pairs $points] end 0] [regexp -line {^vgridr} $resumed]
+} -cleanup {
+    array unset ::env
+    array set ::env [array get saved]
+} -result {1262 0}
+
+test retry-1.1 {the retry cuts the largest step of the tran line only} -body {
+    set deck "* d\nvck clk 0 pulse(0 1.2 50n 1n 1n 49n 100n)\ntran 1n 9420.0n 9418.0n 1n\n.end\n"
+    adcrun::with_tmax $deck 0.25n
+} -result "* d\nvck clk 0 pulse(0 1.2 50n 1n 1n 49n 100n)\ntran 1n 9420.0n 9418.0n 0.25n\n.end\n"
+
+test retry-1.2 {a deck without its tran line, or a first log without time, fails} -body {
+    list [fails {adcrun::with_tmax "* d\n.end\n" 0.25n}] \
+         [fails {adcrun::with_tmax "tran 1n 2n 0 1n\ntran 1n 3n 0 1n\n" 0.25n}] \
+         [adcrun::first_cpu "Total analysis time (seconds) = 120.5\n"] \
+         [fails {adcrun::first_cpu "doAnalyses: TRAN: Timestep too small\n"}]
+} -result {ADCRUN ADCRUN 120.5 ADCRUN}
+
+test pool-1.1 {slots: two taken, a third waits, a freed one and a dead owner's are taken again} -setup {
+    set folder [file join [tcltest::temporaryDirectory] pool[pid]]
+    file delete -force $folder
+    array set saved [array get ::env]
+    array set ::env [list ADC_DECK_POOL $folder ADC_DECK_SLOTS 2]
+} -body {
+    set pool [adcrun::pool]
+    set a [adcrun::take_slot $pool]
+    set b [adcrun::take_slot $pool]
+    set full [adcrun::take_slot $pool]
+    adcrun::give_slot $a
+    set again [adcrun::take_slot $pool]
+    adcrun::write_file $b "999999999\n"
+    set stale [adcrun::take_slot $pool]
+    list [file tail $a] [file tail $b] $full [file tail $again] [file tail $stale] \
+        [string trim [adcrun::read_file $stale]] [adcrun::take_slot {}]
+} -cleanup {
+    file delete -force $folder
+    array unset ::env
+    array set ::env [array get saved]
+} -result [list slot1 slot2 {} slot1 slot2 [pid] none]
+
+test pool-1.2 {a pool without a slot count, or a garbled one, fails; no pool is none} -setup {
+    array set saved [array get ::env]
+} -body {
+    set result {}
+    foreach slots {{} 0 two} {
+        array set ::env [list ADC_DECK_POOL [tcltest::temporaryDirectory] ADC_DECK_SLOTS $slots]
+        lappend result [fails adcrun::pool]
+    }
+    unset ::env(ADC_DECK_POOL)
+    lappend result [adcrun::pool]
+} -cleanup {
+    array unset ::env
+    array set ::env [array get saved]
+} -result {ADCRUN ADCRUN ADCRUN {}}
 
 # COST
 
@@ -171,9 +266,9 @@ test state-1.4 {a top without its bottom, or no boost capacitor, fails} -body {
     list [fails {adcrun::leaked {vdd 1.2 xadc.xg.ct 2.3}}] [fails {adcrun::leaked {vdd 1.2}}]
 } -result {ADCRUN ADCRUN}
 
-test state-1.5 {the nodes a resumed deck drives itself leave the state; all must be there} -body {
+test state-1.5 {the nodes a resumed deck drives itself and the ladder's inner nodes leave the state} -body {
     set sources {vsrc0 1.2 vsrc 1.2 refp_s 0.85 refn_s 0.35 vinp_s 0.6 vinn_s 0.6 clk_s 0}
-    list [adcrun::resumable [dict merge {vdd 1.2 rstn 1.2 ready 1.2 grid 0.001 trk 1.2 sel 0 msel 1.2 nfrc 1.2 fh_n 1.2 fm_n 1.2} $sources]] [fails {adcrun::resumable {vdd 1.2 rstn 1.2}}]
+    list [adcrun::resumable [dict merge {vdd 1.2 xadc.xlad.n1 0.79 rstn 1.2 ready 1.2 grid 0.001 gridr 0 trk 1.2 sel 0 msel 1.2 nfrc 1.2 fh_n 1.2 fm_n 1.2} $sources]] [fails {adcrun::resumable {vdd 1.2 rstn 1.2}}]
 } -result {{vdd 1.2} ADCRUN}
 
 set solution "

@@ -288,6 +288,44 @@ are recorded here too (what was tried, the figure it gave, the run).
   samples, `signoff sim ... ripple --samples 2 --schematic`). Open: the drawn core's supply
   coupling into the top plates and summing nodes.
 
+- **Boosted switches on the extraction (switch_ron_in 54.9 kohm, switch_ron_fb 2764 ohm at ss in
+  the second CI run of 2026-12-21).** Probing the boost nodes at ss showed plain charge sharing:
+  extracted g - a was 0.79 V at a = 0.3 V and 0.71 V at a = 0.9 V (schematic 0.97 V flat), and at
+  ss, -40 C the switch threshold with body effect near 0.85 V is about 0.70 V. The wiring, not the
+  gates, took the boost: g carried 23 to 37 fF and ct 14 to 30 fF (switch gates about 1 fF per
+  um), because the boost rows sat 200 um of Metal4 below their switches, every net had a channel
+  level of its own, and every mxp shared one well at the row's end (x beside other boosts' ct, 5
+  fF; one gate 7 fF into the op-amp's o1b). Attempts, each with the switch bench at ss on the
+  extraction:
+  - boost rows moved under the switch row, each mxp beside its own ct well: 5250 / 2674 ohm;
+  - channel tracks packed (nets whose spans are apart share a level), spines near each net's
+    middle, core 334 to 253 um tall: 4384 / 3464 ohm;
+  - switches doubled (input 2/2/4 um, output 4/4 um, Cf 8 um) and taller boost capacitors (237 fF
+    for input and output, 296 fF for Cf), mchg and mbotoff 2 um so that 300 fF recharge within the
+    2.5 ns gap at ss: 971 / 404 ohm; with each side's switches aligned over their own boost,
+    940 / 321 ohm (tt 586 / 197, ff 535 / 126; schematic at ss 694 / 222).
+  The boosts recharge to 1.075 and 1.068 V of 1.080 V within the gap at ss (settle deck rerun
+  with the boost nodes saved).
+- **Summing node picked up boosted edges.** With the top-plate and summing switches moved after the
+  Cf switch, sin took 2.7 fF from gfap, 1.8 fF from a boost bottom and 4.6 fF from ta, and the
+  extracted settle deck at ss read a residue error of -26.1 mV (-3.8 mV before). Fix: t and s
+  switches first in each side again; the summing nodes and top plates get free channel levels on
+  both sides and 1.5 um to other Metal4 (resid_err -3.8 mV, error 0.165 mV).
+- **Extracted output CM moved with channel packing.** Packing the op-amp's own channels took the
+  loop bench's output CM at ss to -10.8 mV (-14.2 mV with the CMFB nodes guarded too), past the
+  bench's 10 mV gate; mcm's width had been centred on the old CMFB wiring. A wider mcm made it
+  worse (-16.2 mV) and 19 fF more on cmfb changed nothing. Fix: only the switch and boost rows are
+  packed; -8.6 mV at ss. At 105 C and 1.08 V the output CM reads +10.3 mV (tt) and +11.2 mV (ss),
+  where the bench refuses to measure; CI runs that crossing at ff only (+8.8 mV). Re-centring
+  mcm for this layout is still to do.
+- **Extracted device count.** The extraction simulates every gate finger as a device: 371 MOSFETs
+  in the extracted core against 186 in the schematic. Plain switches and DAC devices went to one
+  finger, m1 and m5 to 8 fingers (ABBA groups of 4 kept), m6 and mpd to 4, m7 and its replica to
+  4 (the replica keeps m7's finger width). Halving m0 and mcm as well moved the output CM from
+  -8.7 to -52 mV (their fingers match the 4 um mb0 and mn4 they mirror), and m8 at 4 fingers
+  cost m7 its headroom (49.6 mV at ss); those keep their fingers. Extracted core: 261 MOSFETs;
+  schematic headroom 122.6 / 58.8 / 74.8 mV (tt, ss, ff).
+
 ## CI time
 
 - **Whole-converter decks too slow for CI at ss (2026-12-20).** The first full CI run on a clean
@@ -319,4 +357,39 @@ are recorded here too (what was tried, the figure it gave, the run).
   (a sparse grid with a 3 ns largest step took half the points in a 3 us deck), fewer devices (the
   comparators' shared input mux, the level decoding in the sequencer), and the extracted core's
   split fingers (766 PSP instances where the schematic has 584).
-
+- **Levers of the third round (hand-run copies of CI decks, 2026-12-21).** Deck A is a ripple
+  sample's deck cut at 5.4 us (supply ramp, 20-cycle wait, one conversion, tt, extracted core);
+  deck ssA the same at ss cut at 3 us. Where the machine was shared the load time rose too, so the
+  factor and solve times compare better than the totals.
+  - KLU in place of the default solver: A 720 s to 391 s (factor 203 s to 29 s, 17,658 and 17,655
+    points), ssA 598 s to 208 s (factor 308 s to 15 s, 9,525 and 9,529 points). The extracted
+    core's 3,041 parasitic capacitors had made factoring half of an ss deck. The resumed decks'
+    "out of memory" under KLU was bisected over the 420 .ic lines of a resumed ss deck: the four
+    inner nodes of the reference ladder (between two resistors, no capacitance). Those nodes now
+    leave the state and the op finds them from REFP and REFN; every deck runs with KLU.
+  - Time grid every 0.5 ns (A): 13,496 points against 17,658, 606 s against 720 s, ran through;
+    with chgtol = 1e-13 as well it stopped at 2.45 us ("timestep too small"), at ss it ran 3 us.
+    Grid every 0.25 ns with chgtol = 1e-13: 15,189 points, 634 s, ran through. Grid every 1 ns,
+    no grid, no grid with rshunt = 1e12, and a smooth high-frequency source on a capacitor in
+    place of the breakpoints (small steps without order resets) all stopped 3 to 4 ns after a
+    rising edge (0.95 to 2.85 us). The breakpoints, with the first-order restart after each, are
+    what carries the decks past the gap's end; a step limit alone does not. dh and dm held
+    constant, or registered on the falling clock edge before the sequencer, stopped at the same
+    instant as without, so the co-simulation's inputs are not the cause either. With one sample
+    of each and no cause found, the 0.25 ns grid stays.
+  - The ss power-up stop at 758.4 ns (8.4 ns after a rising edge, VDD at 0.91 V in the ramp) is
+    deterministic and was reproduced on a copy of the CI deck. Bursts of 12 ns during the ramp
+    ran it through (0.25 ns: 6,870 points to 1.3 us; 0.5 ns: 5,325 points), as did a 0.25 ns
+    largest step (7,337 points). The power-up and quick decks now carry a second grid source with
+    0.5 ns bursts of 12 ns after every edge up to 50 ns past reset.
+  - A deck that still stops with "timestep too small" is run once more with a 0.25 ns largest
+    step; its first log stays beside it (run_first.log) and its CPU is counted.
+  - The first ss convert run with KLU and the ramp grid (hand-run, old layout) passed the ramp,
+    but its resumed deck cv1 stopped at 7.736 us, 5.6 ns after a rising edge; the retry ran it.
+    Slow transistors move the gap's edges past the 5 ns burst, so decks at ss corners now carry
+    10 ns bursts.
+  - The ripple bench's six rippled conversions run as decks of their own, started from the node
+    voltages of the sample's power-up deck (ramp, wait, clean conversion), in parallel: a
+    sample's longest chain falls from 17.4 us to about 8.9 us of simulated time, for about 2.4 us
+    more in all (each resumed deck's four-cycle wait). In CI the ripple samples at ss had been
+    the longest runs (2,753 to 4,473 s).
