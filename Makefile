@@ -10,9 +10,9 @@ IVERILOG   := iverilog -g2012
 export TMPDIR ?= /tmp
 export PDK_ROOT ?= /opt/pdk
 
-# the whole-converter benches of one make run share a pool of six deck slots (benches/adcrun.tcl)
+# the whole-converter benches of one make run share a pool of seven deck slots (benches/adcrun.tcl)
 export ADC_DECK_POOL ?= $(CURDIR)/build/deckpool
-export ADC_DECK_SLOTS ?= 6
+export ADC_DECK_SLOTS ?= 7
 
 LOGIC_SRC  := rtl/sequencer.sv benches/tester_top.sv
 # long runs print each whole-converter deck's progress, then their wall and CPU time

@@ -149,24 +149,31 @@ proc ripple::main {} {
     set dir [adcrun::env SIGNOFF_DIR]
     set images [adcrun::build_tester $dir]
 
-    # POWER-UP AND THE CLEAN CONVERSION
-    set plan [adcrun::write_deck $dir rip [list [list cv clean $vin {}]] [dict get $images quick] \
+    # POWER-UP
+    # Its conversion is not compared. When it was the clean one, every rippled deck of a sample
+    # read the same +1 code (x +1.5 LSB) over it, whatever the delay, so the clean conversion runs
+    # in a resumed deck like the rippled ones.
+    set plan [adcrun::write_deck $dir rip [list [list cv first $vin {}]] [dict get $images quick] \
         start quick store 1]
     adcrun::run_decks $dir rip
-    set records [adcrun::check_schedule $dir rip $plan]
+    adcrun::check_schedule $dir rip $plan
     set state [adcrun::resumable [adcrun::read_state [adcrun::read_file [file join $dir rip state.raw]]]]
 
-    # RIPPLED CONVERSIONS
-    # One deck each, started from the power-up deck's node voltages
+    # CLEAN AND RIPPLED CONVERSIONS
+    # One deck each, all started from the power-up deck's node voltages
     set plans {}
     set tables {}
-    foreach k [lsearch -all -inline -not $labels clean] {
-        set program [list [list cv d$k $vin {}]]
+    foreach k $labels {
+        set name [expr {$k eq "clean" ? "clean" : "d$k"}]
+        set program [list [list cv $name $vin {}]]
         lassign [adcrun::schedule $program resume] - starts
-        set windows [windows [list $k] $starts]
-        dict set tables $k [dict get [table $windows $starts [list $k]] $k]
-        set ripple [pwl [lmap window $windows {lrange $window 1 end}]]
-        dict set plans d$k [adcrun::write_deck $dir d$k $program [dict get $images resume] \
+        set ripple "0 0"
+        if {$k ne "clean"} {
+            set windows [windows [list $k] $starts]
+            dict set tables $k [dict get [table $windows $starts [list $k]] $k]
+            set ripple [pwl [lmap window $windows {lrange $window 1 end}]]
+        }
+        dict set plans $name [adcrun::write_deck $dir $name $program [dict get $images resume] \
             start resume state $state initial $vin ripple $ripple]
     }
     check_table $tables
@@ -177,6 +184,7 @@ proc ripple::main {} {
         puts [format "  %5.1f   %7.1f  %7.1f  %7.1f  %7.1f" [lindex $delays $label] {*}$leads]
     }
     adcrun::run_decks $dir [dict keys $plans]
+    set records {}
     set worst 0.0
     dict for {name plan} $plans {
         lappend records {*}[adcrun::check_schedule $dir $name $plan]

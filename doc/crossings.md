@@ -76,8 +76,8 @@ ran at the supply and temperature crossings only.
 | settle (extracted core) | op-amp, MDAC | ss hot | error 0.187 mV, slewing 18.8 ns, static residue error -12.0 mV | error <= 0.5 mV (budget 0.1), slewing <= 15 ns (budget) | error yes, budgets no | `signoff sim signoff/cyclic_adc.toml settle --corner ss --at vdd=1.32 --at temp=105` |
 | settle (extracted core) | op-amp, MDAC | ss | error 0.0085 mV, slewing 33.2 ns, static residue error -10.0 mV | as above | error yes, slewing no | `signoff sim signoff/cyclic_adc.toml settle --corner ss` |
 | settle (extracted core) | op-amp, MDAC | ff hot, low supply | error 0.016 mV, slewing 14.3 ns, static residue error -16.3 mV | as above | yes | `signoff sim signoff/cyclic_adc.toml settle --corner ff --at vdd=1.08 --at temp=105` |
-| settle (extracted core) | op-amp, MDAC | ff cold | no figure: "Error: Transient op failed, timestep too small" and "Timestep too small; initial timepoint: trouble with node vdd" | as above | no: the run stopped | `signoff sim signoff/cyclic_adc.toml settle --corner ff --at vdd=1.32 --at temp=-40` |
-| settle (extracted core) | op-amp, MDAC | tt_rcwcs | no figure: the same operating-point failure | as above | no: the run stopped | `signoff sim benches/crossings.toml settle --corner tt_rcwcs,ff_rcwcs,ss_rcbcs` |
+| settle (extracted core) | op-amp, MDAC | ff cold | error 0.280 mV, slewing 15.8 ns, static residue error -2.2 mV (second layout; the first stopped in its op, see below) | as above | error yes, slewing no | `signoff sim signoff/cyclic_adc.toml settle --corner ff --at vdd=1.32 --at temp=-40` (run again after the switch rework) |
+| settle (extracted core) | op-amp, MDAC | tt_rcwcs | error 0.177 mV, slewing 23.2 ns, static residue error -3.2 mV (second layout; the first stopped in its op) | as above | error yes, slewing no | `signoff sim benches/crossings.toml settle --corner tt_rcwcs` (run again after the switch rework) |
 | settle (extracted core) | op-amp, MDAC | ff_rcwcs | error 0.115 mV, slewing 17.3 ns, static residue error -12.8 mV | as above | error yes, budgets no | same run |
 | settle (extracted core) | op-amp, MDAC | ss_rcbcs | error 0.040 mV, slewing 19.8 ns, static residue error -29.6 mV | as above | error yes, slewing no | same run |
 | headroom | op-amp | ss hot | smallest Vds - Vdsat 82.9 mV | >= 50 mV (budget) | yes | `signoff sim benches/schematic.toml headroom --corner ss --at vdd=1.32 --at temp=105` |
@@ -105,13 +105,12 @@ ran at the supply and temperature crossings only.
   Fast and hot is the worst case for the stage-1 pmos side, and the low supply takes another
   0.24 V of headroom. Both phase margins still hold (76.8 and 63.5 deg), and the settling error
   there is 0.016 mV. This is design-review R18 at a crossing, and it is open.
-- **Settle stops at ff cold and at tt_rcwcs.** Both runs fail before the transient, with "Error:
-  Transient op failed, timestep too small" after gmin and source stepping fail, and "Timestep too
-  small; initial timepoint: trouble with node vdd". The bench then cannot read the CMFB node
-  ("Error: RHS v(xdut.xop_vbcm)[0] invalid"). The same deck on the same extracted core runs at
-  tt, ss, ff at 1.08 V and the other passive crossings, so the failure is in the initial
-  operating point of the extracted netlist, not in the settling. These two crossings have no
-  settling figure.
+- **Settle stopped at ff cold and at tt_rcwcs on the first layout.** Both runs failed before the
+  transient, with "Error: Transient op failed, timestep too small" after gmin and source stepping
+  failed, and "Timestep too small; initial timepoint: trouble with node vdd". The same deck ran
+  at tt, ss, ff at 1.08 V and the other passive crossings, so the failure was in the initial
+  operating point of that extracted netlist. On the second layout (boost rows under their
+  switches, fewer fingers) both run and hold: 0.280 mV at ff cold and 0.177 mV at tt_rcwcs.
 - **Noise, slewing and settling budgets.** The op-amp's input-referred noise is 176 to 247 uV
   against the 130 uV budget at every crossing, and the 1 V step slews for 33 ns at ss against
   15 ns. The settling error reaches 0.187 mV at ss hot and 0.115 mV at ff_rcwcs, within the
@@ -125,5 +124,5 @@ ran at the supply and temperature crossings only.
 The loop and settle crossings above ran before the op-amp gained its charge-cancelling dummies on
 the CMFB switches and a new CMFB mirror ratio (which brought the extracted output common mode
 within 10 mV at tt, ss and ff). Those crossings have not been run again since. The two cases
-that missed are kept as rows of signoff/cyclic_adc.toml (`opamp_gain_ff_low_supply`,
-`settling_ff_cold`), both listed in signoff/pending.
+that missed are kept as rows of signoff/cyclic_adc.toml (`opamp_gain_ff_low_supply`, listed in
+signoff/pending, and `settling_ff_cold`, which holds on the second layout).

@@ -233,8 +233,21 @@ are recorded here too (what was tried, the figure it gave, the run).
 - **The ss power-up deck stopped in the supply ramp.** In the second CI run of 2026-12-21 the
   convert bench's power-up deck at ss (extracted core) stopped with "Timestep too small" at
   758.4 ns, 7.9 ns after a rising clock edge and outside the time grid, while the supply was still
-  ramping; the ripple decks at ss, which start the same way with the same cells, ran past it. So
-  convert has no figures at ss yet. Next: the grid over the whole supply ramp, or the cause itself.
+  ramping; the ripple decks at ss, which start the same way with the same cells, ran past it.
+  Fixed by the ramp grid (CI time, third round): on the second layout convert at ss reads
+  function 1 LSB, linearity 1.25 LSB, first_error_lsb 2, idle_error_lsb 1 (tt 2, 1.009, 2, 2; ff
+  3, 1.549, 1, 1; signoff sim ... convert --corner tt,ss,ff, 2026-12-21).
+
+- **Supply ripple read against the first conversion (rows open in both CI runs of 2026-12-21).**
+  The ripple bench compared every rippled conversion with a clean one that was the first
+  conversion after ready in the sample's power-up deck. Split into resumed decks (extracted core,
+  second layout, tt, 2 samples), every rippled deck of sample 1 read +1 code (x +1.5 LSB) over
+  it, at all six delays alike, which a ripple cannot do. Fix: the clean conversion runs in a
+  resumed deck of its own from the same state, like the rippled ones. Then tt reads 0 and 1 LSB
+  (one delay, 36 ns, moves 1 code in sample 2) and ss 0 LSB on sample 1 (signoff sim ... ripple
+  --corner tt,ss --samples 2, 2026-12-21). The rows of the first layout (2 to 4 LSB) carried the
+  same bias. The first conversion's offset fits the weight drift of R5 (the state after ready is
+  not yet the state after a run of conversions).
 
 ## Drawn core (layout/mdac_core.py)
 
