@@ -33,9 +33,11 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        ``loop`` prints beta_ph_deg
      - Crossings on the 8 um summing-node switch, at ss: input 1786 ohm (budget 2000), Cf to
        output 571, top plate 932, summing node 908 (budget 1000). Worst input switch 1977 ohm at
-       ss with bcs passives. On the extracted core (CI run of 2026-12-21) the input switch reads
-       3406 ohm at tt and 54.9 kohm at ss and the Cf switch 2764 ohm at ss: the drawn
-       boosted-gate nets load the boost capacitors. Open (signoff/pending).
+       ss with bcs passives. On the first extracted core the input switch read 3406 ohm at tt and
+       54.9 kohm at ss and the Cf switch 2764 ohm at ss, because the drawn boosted-gate nets
+       loaded the boost capacitors. With the boosts under their switches, wider switches and
+       larger boost capacitors (CI run of 2026-12-21 on 30c6c48): input 586 / 940 / 535 ohm, Cf
+       197 / 321 / 126 ohm, top plate 615 and summing node 600 ohm at ss. Met.
    * - R2
      - Held at +Vref/4 with G = 1.9978, the residue error reaches only 0.14 V by D10, so both
        records read the same pattern and the solution is g = 0.5 whatever G is.
@@ -188,7 +190,9 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - The budget of 200 CPU-minutes in all, 30 CPU-s per simulated us at tt, one power-up per
        corner with the other decks started from its state, and fewer devices.
      - ``.ci/run`` prints its CPU minutes, every whole-converter deck its rate
-     - Not met: see the CI run in README.md and doc/design-notes.md (CI time).
+     - Not met: 322 CPU-minutes and 49.4 minutes on 8 cores with ss in (CI run of 2026-12-21 on
+       30c6c48; 95 minutes before). KLU, 261 extracted core MOSFETs and a shared pool of deck
+       slots paid most; doc/design-notes.md (CI time) lists each lever.
    * - R17
      - Six delays across the 33.3 ns window put no ripple edge in the 67 ns before the D1 strobe
        and the end of the first amplification, so a circuit that moves 2 LSB there can pass.
@@ -197,9 +201,10 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        falling edge 2 to 20 ns before the ends of phases 10 and 11.
      - tests/adcrun.test ripple-1.4 and ripple-1.5 (delays crowded into 33 ns must fail); ``make
        mc``
-     - tests/adcrun.test: 30 passed (2026-12-21). On transistors (CI run of 2026-12-21, extracted
-       core) the rippled conversions read 2 to 4 LSB off the clean one at tt and ss: the row is
-       open (signoff/pending).
+     - tests/adcrun.test passed (2026-12-21). On transistors (CI run of 2026-12-21 on 30c6c48,
+       extracted core) the rippled conversions move 0, 1, 0 LSB at tt and 0, 0, 0 LSB at ss. The
+       2 to 4 LSB of the first layout's runs were read against the first conversion after ready;
+       the clean conversion now runs in a resumed deck like the rippled ones.
    * - R18
      - At ff, 105 C the second stage's Vsg is 0.40 V, which leaves the stage-1 pmos load and
        cascode 72 to 101 mV out of saturation at full swing, so no margin exists at ff.
@@ -209,7 +214,8 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
        every corner and crossing
      - Crossings: both margins hold at all seven, MDAC 73.4 to 78.9 deg and CMFB 59.2 to
        67.6 deg, fast and hot included. At ff, 1.08 V, 105 C the op-amp gain at full swing falls to
-       48.9 dB against 66 to 72 dB elsewhere, which points to a device out of saturation there.
+       48.9 dB against 66 to 72 dB elsewhere (48.0 dB on the second layout, CI run of
+       2026-12-21 on 30c6c48), which points to a device out of saturation there.
        The headroom deck finds a device 94 mV out of saturation there (budget 50 mV inside), and
        59.0 mV at ss. Open at that crossing.
    * - R19

@@ -45,24 +45,24 @@ The core of the MDAC (op-amp, both capacitor pairs, switches) is drawn, and ever
 sign-off simulates its **extraction** (capacitance only); the comparators, reference ladder, bias,
 clockgen and decision block are **schematic** (junction areas, estimated wire loads). Transients
 are noiseless. Nothing comes from the model, which is not built yet. Run: the CI run of 2026-12-21
-(`.ci/run` on a clean clone of commit 1a0cc9f, `signoff run signoff/cyclic_adc.toml`), unless a
-cell names another. Schematic figures in brackets come from `signoff sim signoff/cyclic_adc.toml
-loop --corner C --schematic` on the same cells (2026-12-21).
+(`.ci/run` on a clean clone of commit 30c6c48, `signoff run signoff/cyclic_adc.toml`; 49.4 minutes
+on 8 cores), unless a cell names another. Schematic figures in brackets come from `signoff sim
+signoff/cyclic_adc.toml loop --corner C --schematic` on the first layout's cells (2026-12-21).
 
 | row (limit) | tt | ss | ff | status |
 |---|---|---|---|---|
-| function_tt: worst code error of 8 held inputs, tt (<= 4 LSB) | 3 LSB | - | - | met |
-| function: the same, every corner (<= 8 LSB) | 3 LSB | no figure (power-up deck stopped) | 4 LSB | open at ss |
-| linearity: worst distance from the fitted line (<= 2 LSB) | 1.806 LSB | no figure | 1.174 LSB | open at ss |
-| supply_current: VDD current at 500 kS/s, tt (<= 1000 uA) | 531.9 uA (logic share not included: no flow yet) | - | (820.7 uA) | met |
-| settling: residue error 75 ns into amplify, ss (<= 0.5 mV) | - | 0.197 mV | - | met |
-| mdac_phase_margin (>= 60 deg) | 70.1 deg (75.9) | 67.0 deg (76.1) | 70.2 deg (76.2) | met |
-| cmfb_phase_margin (>= 50 deg) | 56.4 deg (63.5) | 59.5 deg (64.4) | 55.3 deg (63.3) | met |
+| function_tt: worst code error of 8 held inputs, tt (<= 4 LSB) | 2 LSB | - | - | met |
+| function: the same, every corner (<= 8 LSB) | 2 LSB | 1 LSB | 3 LSB | met |
+| linearity: worst distance from the fitted line (<= 2 LSB) | 1.009 LSB | 1.250 LSB | 1.549 LSB | met |
+| supply_current: VDD current at 500 kS/s, tt (<= 1000 uA) | 532.7 uA (logic share not included: no flow yet) | - | - | met |
+| settling: residue error 75 ns into amplify, ss (<= 0.5 mV) | - | 0.111 mV | - | met |
+| mdac_phase_margin (>= 60 deg) | 72.3 deg (75.9) | 72.7 deg (76.1) | 72.1 deg (76.2) | met |
+| cmfb_phase_margin (>= 50 deg) | 55.9 deg (63.5) | 56.8 deg (64.4) | 55.4 deg (63.3) | met |
 | bias_startup: worst of 1 us and 100 us ramps (<= 10 us) | 0 us | 0.90 us | 0 us | met |
 | bias_on: Iref at the end (>= 1 uA) | 10.33 uA | 6.48 uA | 16.33 uA | met |
-| comparator_offset_pos: 3 sigma, 30 samples, tt (<= 60 mV) | 30.9 mV (mean -2.15 mV) | - | - | met |
-| comparator_offset_neg: 3 sigma, 30 samples, tt (<= 60 mV) | 31.8 mV (mean -0.81 mV) | - | - | met |
-| supply_ripple: worst code move, 3 mismatch samples (<= 1 LSB) | 2, 3, 3 LSB | 3, 3 LSB (third sample see below) | - | open |
+| comparator_offset_pos: mean +- 3 sigma, 30 samples, tt (<= 60 mV) | -28.2 to +36.9 mV | - | - | met |
+| comparator_offset_neg: mean +- 3 sigma, 30 samples, tt (<= 60 mV) | -40.9 to +27.0 mV | - | - | met |
+| supply_ripple: worst code move, 3 mismatch samples (<= 1 LSB) | 0, 1, 0 LSB | 0, 0, 0 LSB | - | met |
 | model_agreement, model_sndr, model_sndr_750k (stretch) | - | - | - | open: the model is not built |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | - | - | - | open: not built |
 
@@ -71,28 +71,27 @@ Project rows (architecture budgets, design-review findings, crossings):
 | row (limit) | tt | ss | ff | status |
 |---|---|---|---|---|
 | decision_capture: recorded decision != DAC value used (= 0) | 0 | 0 | 0 | met |
-| switch_ron_in: input switch (<= 2000 ohm) | 3406 | 54936 | 1963 | open at tt, ss |
-| switch_ron_fb: Cf to output (<= 1000 ohm) | 883 | 2764 | 416 | open at ss |
-| switch_ron_top: top plate to VCMI (<= 1000 ohm) | 244 | 928 | 152 | met |
-| switch_ron_sum: top plate to summing node (<= 1000 ohm) | 238 | 902 | 150 | met |
-| first_error_lsb: first conversion after `ready` (<= 8 LSB) | 1 | no figure | 3 | open at ss |
-| idle_error_lsb: conversion after an idle stretch, boost capacitors leaked (<= 8 LSB) | 0 | no figure | 3 | open at ss |
-| opamp_gain_ff_low_supply: ff, 1.08 V, 105 C (>= 60 dB) | - | - | no figure (48.9 dB on the schematic) | open |
-| settling_ff_cold: ff, 1.32 V, -40 C (<= 0.5 mV) | - | - | no operating point | open |
+| switch_ron_in: input switch (<= 2000 ohm) | 586 | 940 | 535 | met |
+| switch_ron_fb: Cf to output (<= 1000 ohm) | 197 | 321 | 126 | met |
+| switch_ron_top: top plate to VCMI (<= 1000 ohm) | 199 | 615 | 135 | met |
+| switch_ron_sum: top plate to summing node (<= 1000 ohm) | 195 | 600 | 134 | met |
+| first_error_lsb: first conversion after `ready` (<= 8 LSB) | 2 | 2 | 1 | met |
+| idle_error_lsb: conversion after an idle stretch, boost capacitors leaked (<= 8 LSB) | 2 | 1 | 1 | met |
+| opamp_gain_ff_low_supply: ff, 1.08 V, 105 C (>= 60 dB) | - | - | 48.0 dB | open |
+| settling_ff_cold: ff, 1.32 V, -40 C (<= 0.5 mV) | - | - | 0.280 mV | met |
 
-Test mode (same run): tt G_A = 1.995353, G_B = 1.991080, W = 0x8093804C; ff G_A = 1.985295,
-G_B = 1.986461, W = 0x80DF80F3. Figures in brackets from a corner the row does not name come from
-the same run. Op-amp saturation margin on the schematic (`signoff sim benches/schematic.toml
-headroom --corner tt,ss,ff`, 2026-12-21): 119.9, 60.5, 69.8 mV; noise in amplify 205, 183, 260 uV
-(loop bench, extracted), over its 130 uV budget. The drawn core: 50,161 um2, DRC clean, LVS match
-(`make core`, 2026-12-21). Crossings: doc/crossings.md.
+Test mode (same run): tt G_A = 2.002705, G_B = 1.999382, W = 0x800A7FD4; ff G_A = 2.004080,
+G_B = 1.996529, W = 0x80397FBD. Op-amp saturation margin on the schematic (`signoff sim
+benches/schematic.toml headroom --corner tt,ss,ff`, 2026-12-21, second layout's cells): 122.6,
+58.8, 74.8 mV. The drawn core: 261 extracted MOSFETs, 48,015 um2, DRC clean, LVS match
+(`signoff run signoff/mdac_core.toml` in the same CI run: SIGNOFF PASS, the layout fault caught).
+The planted Miller fault is caught at every corner (faults check of the same run). Crossings:
+doc/crossings.md.
 
-Open, each in signoff/pending with its figure: the convert deck at ss stops in its supply ramp
-("timestep too small"); the drawn core's boosted-gate nets load the boost capacitors, which
-raises the input and Cf switches' R_on; the drawn core couples the supply ripple into the residue
-(2 to 3 LSB; the schematic core moves 0 LSB); the weights at once after `ready` differ from those
-after twenty conversions by up to 503 ppm at tt (design-review R5); CI takes more CPU than its
-200-minute budget (doc/design-notes.md, CI time).
+Open, each in signoff/pending with its figure: the op-amp's gain at ff, 1.08 V, 105 C (a device
+leaves saturation at full swing); the weights at once after `ready` differ from those after twenty
+conversions by up to 503 ppm at tt (design-review R5, first layout); CI took 322 CPU-minutes
+against its 200-minute budget (49.4 minutes on 8 cores; doc/design-notes.md, CI time).
 
 ## Set-up
 
@@ -104,7 +103,9 @@ On a fresh machine of this project's kind (Debian with the EDA tools and the IHP
 
 `.ci/run` installs what is missing (make, python3, tcl, tcllib), draws the core and builds the
 logic from source, calls `make test`, and prints its wall time and the CPU minutes of every
-process it ran (budget 200).
+process it ran (budget 200). The whole-converter benches of one make run share a pool of seven
+deck slots (`ADC_DECK_POOL`, `ADC_DECK_SLOTS`), because ngspice runs beyond the cores cost CPU
+time as well as wall time.
 
 ## Make targets
 

@@ -406,3 +406,13 @@ are recorded here too (what was tried, the figure it gave, the run).
     sample's longest chain falls from 17.4 us to about 8.9 us of simulated time, for about 2.4 us
     more in all (each resumed deck's four-cycle wait). In CI the ripple samples at ss had been
     the longest runs (2,753 to 4,473 s).
+- **The third CI run of 2026-12-21 (clean clone of 30c6c48).** `.ci/run` took 49.4 minutes on 8
+  cores and 322 CPU-minutes (95 minutes before, with ss convert stopping early), and signed off
+  as SIGNOFF OPEN with only the model, logic, flow and the ff low-supply crossing open. The
+  whole-converter decks took 284 CPU-minutes with ss in: convert tt 2,487 s, ss 3,180 s, ff
+  2,512 s; ripple 1,196 to 1,208 s a sample at tt and 1,702 to 1,784 s at ss. No deck stopped and
+  none needed its retry. A tt power-up deck runs at 76 s per simulated us: 3,570 points per us,
+  3.25 Newton iterations each, 5.8 ms an iteration for 659 PSP instances, so device evaluation is
+  about 85 % of the time. The budget (200 in all, 120 for these decks) is still missed by 1.6
+  times; it stays open in signoff/pending.
+
