@@ -2,44 +2,38 @@ namespace eval adcrun {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
     # SIMULATION SETTINGS
-    # Gear integration, because the trapezoidal rule rang on the stiff cap_cmim series nodes.
-    # xtrtol=7 restores the truncation tolerance that XSPICE bridges lower to 1, which doubled the
-    # Newton iterations for no accuracy these decks need.
-    # KLU: with the extracted core's parasitic capacitors the default solver spent half of an ss
-    # deck in factoring (308 of 598 s, KLU 15 s).
+    # Use gear, because trap rang on the series cap_cmim nodes. The XSPICE bridges cut xtrtol to 1
+    # and doubled the Newton iterations, so it is set back to 7. KLU factors the extracted core in
+    # 15 s where the default solver took 308 s of a 598 s ss deck.
     variable options "method=gear reltol=1e-3 xtrtol=7 klu"
     variable tstep 1n
     variable tmax 1n
-    # Breakpoints every 0.25 ns for 5 ns after each clock edge, on a node of its own, where the
-    # phase edges, boosted gates and strobes switch. Without it Newton stopped there with
-    # "timestep too small".
+    # Breakpoint bursts after each clock edge stop "timestep too small" where the phases,
+    # boosted gates and strobes switch.
     variable grid_step 0.25
     variable grid_span 5.0
-    # Slow transistors switch the gap's edges later: resumed decks at ss stopped 5.6 ns after a
-    # rising edge, so bursts at ss corners last 10 ns.
+    # ss decks stopped 5.6 ns after a rising edge
     variable grid_span_slow 10.0
-    # At ss in the supply ramp the gap's edges come later than 5 ns after the clock edge (a stop at
-    # 758 ns, 8.4 ns after one): until reset ends, bursts every 0.5 ns for 12 ns.
+    # ss stopped 8.4 ns after an edge in the supply ramp
     variable ramp_grid_step 0.5
     variable ramp_grid_span 12.0
-    # A deck that still stops with "timestep too small" is run once more with this largest step.
-    variable retry_tmax 0.25n
+    variable retry_tmax 0.25n       ;# second attempt after "timestep too small"
 
     # TIMING (ns)
     variable period 100.0
     variable length {cv 20 tp 62}
     variable ramp 1000.0
     variable power_reset 1220.0
-    variable power_clock 50.0       ;# delay of the first rising clock edge
+    variable power_clock 50.0       ;# first rising clock edge
     variable resume_reset 40.0
     variable resume_clock 30.0
-    variable resume_cycles 4        ;# power-up wait of the tester image of the resumed decks
-    variable quick_cycles 20        ;# power-up wait of the ripple bench's mismatch samples
-    variable hand_phase 20.0        ;# hand-off instant within the period: clock low, before it rises
-    variable store 2.0              ;# stored window at the end of the power-up deck
+    variable resume_cycles 4        ;# wait of resumed decks
+    variable quick_cycles 20        ;# wait of ripple mismatch samples
+    variable hand_phase 20.0        ;# hand-off with the clock low
+    variable store 2.0              ;# stored window
     variable tail 60.0
-    variable deck_timeout 4800      ;# seconds, a deck still running then is a failure
-    variable held_limit 0.002       ;# volts a resumed deck may start off the power-up state
+    variable deck_timeout 4800      ;# s, then a failure
+    variable held_limit 0.002       ;# V off the power-up state
 }
 
 proc adcrun::fail {message} {
@@ -79,7 +73,7 @@ proc adcrun::read_inputs {path} {
         }
         dict set values {*}$fields
     }
-    foreach key {in1 in2 in3 in4 in5 in6 in7 in8 tmp} {
+    foreach key {in1 in2 in3 in4 in5 in6 in7 in8 tmp tmm} {
         if {![dict exists $values $key]} {
             fail "$path has no input $key"
         }
@@ -89,8 +83,7 @@ proc adcrun::read_inputs {path} {
 
 # SCHEDULE
 
-# A program is a list of {kind label vin pair}: kind cv or tp, pair "A +" for a test pair.
-# Start is power (supply ramp, the product's wait) or resume (from a power-up state).
+# Reset, clock delay and wait cycles
 proc adcrun::timing {start} {
     variable power_reset
     variable power_clock
@@ -106,8 +99,7 @@ proc adcrun::timing {start} {
     }
 }
 
-# {ready starts end}: ready rises at the wait's last falling edge after reset, the first
-# conversion starts one period later, and conversions follow back to back
+# Program steps {kind label vin pair} to {ready starts end}
 proc adcrun::schedule {program start} {
     variable period
     variable length
@@ -128,14 +120,14 @@ proc adcrun::schedule {program start} {
     return [list $ready $starts $t]
 }
 
-# End of a power-up deck: the first hand-off instant a period after the last record
+# End of a power-up deck
 proc adcrun::hand_off_time {end} {
     variable period
     variable hand_phase
     return [expr {$period * ceil(($end + $period - $hand_phase) / $period) + $hand_phase}]
 }
 
-# Start times that tester.log must show: test pairs start twice
+# Logged starts, two per test pair
 proc adcrun::logged_starts {program starts} {
     variable period
     set want {}
@@ -158,8 +150,7 @@ proc adcrun::points {pairs} {
     return [join $text]
 }
 
-# Held inputs: each changes from phase 12 of the last conversion of the step before it, with a
-# 10 ns edge; a resumed deck starts at the level the power-up deck ended with
+# Held inputs, moved in phase 12 of the step before
 proc adcrun::vin_pwl {program starts initial {vcm 0.6}} {
     variable period
     set last_conversion {cv 0 tp 31}
@@ -186,8 +177,7 @@ proc adcrun::vin_pwl {program starts initial {vcm 0.6}} {
     return [list [points $plus] [points $minus]]
 }
 
-# One period of the time grid, bursts of SPAN ns after both clock edges; clock is the rising
-# edge's delay
+# Time grid, one period
 proc adcrun::grid_pwl {clock {span 5.0}} {
     variable period
     variable grid_step
@@ -212,7 +202,7 @@ proc adcrun::grid_pwl {clock {span 5.0}} {
     return [join $text]
 }
 
-# Grid bursts after every clock edge from 0 to UNTIL ns, written out (no repeat)
+# Time grid of the supply ramp
 proc adcrun::ramp_grid_pwl {clock until} {
     variable period
     variable ramp_grid_step
@@ -247,8 +237,7 @@ proc adcrun::ready_cycles {} {
     return $cycles
 }
 
-# Tester images: the product's wait for power-up decks, short ones for resumed decks and for
-# the ripple bench's mismatch samples
+# Tester images
 proc adcrun::build_tester {dir} {
     variable root
     variable resume_cycles
@@ -265,8 +254,7 @@ proc adcrun::build_tester {dir} {
 
 # DECK
 
-# Options: start (power or resume), ripple (PWL text), state (node voltages to start from),
-# store (1: keep the last nanoseconds of every node for a hand-off), initial (held input at 0)
+# Options start, ripple, state, store and initial
 proc adcrun::deck_text {name program args} {
     variable root
     variable options
@@ -380,7 +368,7 @@ echo \"deck_done\"
     return [list $text [list $ready $starts $stop]]
 }
 
-# Writes deck NAME in its own folder with its tester image and program
+# Deck folder
 proc adcrun::write_deck {dir name program image args} {
     set deck [file join $dir $name]
     file mkdir $deck
@@ -438,10 +426,9 @@ proc adcrun::start {dir name} {
 }
 
 # DECK POOL
-# ADC_DECK_POOL names a folder that every bench of a sign-off run shares, ADC_DECK_SLOTS how many
-# decks they may run at once in all; a slot is a file that holds its owner's process id. More
-# ngspice processes than cores cost CPU time as well as wall time (a deck's load time per Newton
-# iteration doubled with 13 of them on 8 cores).
+# Benches of one run share the slots in ADC_DECK_POOL, one file per slot holding its owner's
+# process id. Keep the decks within the cores, because 13 decks on 8 cores doubled each deck's
+# load time per Newton iteration.
 proc adcrun::pool {} {
     if {![info exists ::env(ADC_DECK_POOL)] || $::env(ADC_DECK_POOL) eq ""} {
         return {}
@@ -454,7 +441,7 @@ proc adcrun::pool {} {
     return [list $::env(ADC_DECK_POOL) $slots]
 }
 
-# A free slot's file, "" when all are taken, "none" without a pool
+# Free slot, "" or none
 proc adcrun::take_slot {pool} {
     if {$pool eq ""} {
         return none
@@ -483,8 +470,7 @@ proc adcrun::give_slot {path} {
     }
 }
 
-# Runs the named decks in parallel, one ngspice thread each, at most ADC_DECK_JOBS at a time
-# (all of them when it is not set) and within the pool's slots
+# Parallel decks, ADC_DECK_JOBS at most
 proc adcrun::run_pass {dir names} {
     variable running 0
     variable status {}
@@ -519,7 +505,7 @@ proc adcrun::run_pass {dir names} {
     return $status
 }
 
-# The deck text with the largest step of its tran line set to TMAX
+# Largest step of the tran line
 proc adcrun::with_tmax {text tmax} {
     if {[regsub -all -line {^(tran \S+ \S+ \S+) \S+$} $text "\\1 $tmax" text] != 1} {
         fail "deck has no single 'tran step stop start tmax' line"
@@ -527,8 +513,7 @@ proc adcrun::with_tmax {text tmax} {
     return $text
 }
 
-# Runs the decks; a deck stopped by "timestep too small" runs once more with the largest step
-# cut to retry_tmax, its first log kept as run_first.log. Fails when any simulation failed.
+# A deck stopped by "timestep too small" runs once more with retry_tmax
 proc adcrun::run_decks {dir names} {
     variable retry_tmax
     set status [run_pass $dir $names]
@@ -564,7 +549,7 @@ proc adcrun::run_decks {dir names} {
     }
 }
 
-# Cost of a deck from its log: mosfets sim_us points rejected cpu_s rate
+# Deck cost from its log
 proc adcrun::deck_cost {text} {
     set keys {
         points   {^Transient timepoints\s*=\s*(\S+)}
@@ -592,7 +577,7 @@ proc adcrun::deck_cost {text} {
         rate [expr {[dict get $cost cpu_s] / $sim_us}]]
 }
 
-# CPU seconds of an attempt that stopped early
+# CPU time of a first attempt
 proc adcrun::first_cpu {text} {
     if {![regexp -line {^Total analysis time \(seconds\)\s*=\s*(\S+)} $text -> value] ||
         ![string is double -strict $value]} {
@@ -601,7 +586,7 @@ proc adcrun::first_cpu {text} {
     return $value
 }
 
-# Prints each deck's cost as figures; returns the decks' CPU seconds
+# Cost figures and total CPU time
 proc adcrun::report_cost {dir names} {
     set total 0.0
     foreach name $names {
@@ -623,7 +608,7 @@ proc adcrun::report_cost {dir names} {
 
 # RESULTS
 
-# Checks tester.log against the plan; returns the deck's records
+# Tester log against the plan
 proc adcrun::check_schedule {dir name plan} {
     lassign $plan program ready starts
     set log [read_file [file join $dir $name tester.log]]
@@ -661,7 +646,7 @@ proc adcrun::deck_figure {dir name key} {
 
 # HAND-OFF
 
-# Node voltages at the last point of an ASCII raw file
+# Last point of an ASCII raw file
 proc adcrun::read_state {text} {
     set names {}
     set lines [split $text \n]
@@ -709,12 +694,9 @@ proc adcrun::read_state {text} {
     return $state
 }
 
-# Nodes that a resumed deck drives itself: the tester reset, the time grid, the bridges from the
-# sequencer and the bench's sources. The bridges start from 0 V in the operating point and reach
-# the sequencer's reset levels, which are its idle levels, 0.6 ns later, inside the first clock
-# period of the deck. The reference ladder's inner nodes go too: a node between two resistors has
-# no capacitance, an .ic there stops KLU ("doAnalyses: out of memory"), and the op finds them
-# from REFP and REFN.
+# Drop the nodes that a resumed deck drives itself. The bridges start at 0 V and reach the
+# sequencer's idle levels 0.6 ns later. Drop the ladder's inner nodes too, because an .ic on a
+# node without capacitance stops KLU ("doAnalyses: out of memory").
 proc adcrun::resumable {state} {
     foreach node {rstn grid gridr trk sel msel nfrc fh_n fm_n ready vsrc0 vsrc refp_s refn_s vinp_s vinn_s clk_s} {
         if {![dict exists $state $node]} {
@@ -728,7 +710,7 @@ proc adcrun::resumable {state} {
     return $state
 }
 
-# Every boost capacitor leaked: its top ct at the level of its bottom cbot
+# Boost capacitors leaked
 proc adcrun::leaked {state} {
     set count 0
     dict for {node value} $state {
@@ -746,7 +728,7 @@ proc adcrun::leaked {state} {
     return [list $state $count]
 }
 
-# Largest |initial solution - state| of a resumed deck, from its log
+# Worst start error of a resumed deck
 proc adcrun::held_error {text state} {
     set start [string first "Initial Transient Solution" $text]
     if {$start < 0} {
@@ -771,4 +753,19 @@ proc adcrun::held_error {text state} {
         }
     }
     return [list $worst $node_worst]
+}
+
+# Resumed decks against the state
+proc adcrun::check_held {dir names state} {
+    variable held_limit
+    set worst 0.0
+    foreach name $names {
+        lassign [held_error [read_file [file join $dir $name run.log]] $state] error node
+        puts [format "deck %s starts %.3f mV off the power-up state at worst (%s)" \
+            $name [expr {1e3 * $error}] $node]
+        set worst [expr {max($worst, $error)}]
+    }
+    if {$worst > $held_limit} {
+        fail [format "a resumed deck left the power-up state by %.1f mV" [expr {1e3 * $worst}]]
+    }
 }

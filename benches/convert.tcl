@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here convfig.tcl]
 source [file join $here adcrun.tcl]
+source [file join $here modelrun.tcl]
 
 namespace eval convert {}
 
@@ -63,24 +64,56 @@ proc convert::resume {dir images decks initial} {
     }
     adcrun::run_decks $dir [dict keys $plans]
     set records {}
-    set worst 0.0
     foreach {name program state} $decks {
         lappend records {*}[adcrun::check_schedule $dir $name [dict get $plans $name]]
-        lassign [adcrun::held_error [adcrun::read_file [file join $dir $name run.log]] $state] error node
-        puts [format "deck %s starts %.3f mV off the power-up state at worst (%s)" \
-            $name [expr {1e3 * $error}] $node]
-        set worst [expr {max($worst, $error)}]
-    }
-    if {$worst > $adcrun::held_limit} {
-        adcrun::fail [format "a resumed deck left the power-up state by %.1f mV" [expr {1e3 * $worst}]]
+        adcrun::check_held $dir [list $name] $state
     }
     return $records
 }
 
+# MODEL AGREEMENT
+# The model's parameter decks run beside the power-up deck, two at a time.
+proc convert::start_parameters {dir} {
+    set folder [file join $dir model]
+    file mkdir $folder
+    set script [file join $folder parameters.tcl]
+    adcrun::write_file $script [join [list \
+        [list source [file join $adcrun::root benches modelparams.tcl]] \
+        {set modelparams::jobs 2} \
+        "if {\[catch {modelparams::run [list [file join $folder params]]} message\]} {puts stderr \$message; exit 1}" \
+        ] \n]
+    return [open |[list tclsh $script 2>@1] r]
+}
+
+proc convert::finish_parameters {dir channel} {
+    set output [read $channel]
+    if {[catch {close $channel} message]} {
+        adcrun::fail "the model's parameter decks failed: [string range $output end-800 end] $message"
+    }
+    puts [string trimright $output]
+    return [file join $dir model params model.params]
+}
+
+proc convert::agreement {dir channel vins codes word} {
+    set params [finish_parameters $dir $channel]
+    set model_codes [modelrun::held_codes [file join $dir model] $params $vins $word]
+    if {[llength $model_codes] != [llength $codes]} {
+        adcrun::fail "the model gave [llength $model_codes] codes for [llength $codes] held inputs"
+    }
+    set differences {}
+    foreach vin $vins code $codes model $model_codes {
+        puts [format "model vin %+.6f V code %4d transistors %4d difference %+d" \
+            $vin $model $code [expr {$model - $code}]]
+        lappend differences [expr {$model - $code}]
+    }
+    return [convfig::worst_abs $differences]
+}
+
 # MAIN
 
-proc convert::normal {dir images inputs vref} {
+proc convert::normal {dir images inputs vref {sides +}} {
     set corner [adcrun::env SIGNOFF_CORNER]
+    set parameters [start_parameters $dir]
     set first [dict get $inputs in1]
     lassign [power_up $dir $images [list [list cv first $first {}]]] records state
     lassign [adcrun::leaked $state] leaked count
@@ -93,6 +126,12 @@ proc convert::normal {dir images inputs vref} {
         tpa [list [list tp tm $test "A +"]] $state \
         tpb [list [list tp tm $test "B +"]] $state \
         idle [list [list cv idle [dict get $inputs in8] {}]] $leaked]
+    set names {power tpa tpb cv1 cv2 idle}
+    if {$sides eq "both"} {
+        set low [dict get $inputs tmm]
+        lappend decks tna [list [list tp tmn $low "A -"]] $state tnb [list [list tp tmn $low "B -"]] $state
+        lappend names tna tnb
+    }
     lappend records {*}[resume $dir $images $decks $first]
 
     foreach record $records {
@@ -124,8 +163,10 @@ proc convert::normal {dir images inputs vref} {
         $first_code [lindex $held_codes 0] $first_error]
     puts [format "conversion after a leaked idle stretch: in8 code %d (in deck cv2: %d), error %+d" \
         $idle_code [lindex $held_codes end] $idle_error]
-    puts [format "weights: G_A %.6f G_B %.6f W %s (this run's test mode)" $g_a $g_b $word]
-    puts "logic share of the supply current: not included (no flow power report yet)"
+    puts [format "weights: G_A %.6f G_B %.6f W %s (this run's test mode, %s)" $g_a $g_b $word \
+        [expr {$sides eq "both" ? "held inputs near both thresholds" : "held input near +Vref/4"}]]
+    set agree [agreement $dir $parameters $vins $held_codes $word]
+    puts "model codes: parameters from this corner's block decks, noise off, this run's W"
 
     set idd {}
     set vref_pins {}
@@ -141,7 +182,8 @@ proc convert::normal {dir images inputs vref} {
     puts [format "vref_pins_mv = %.2f" [expr {1e3 * [tcl::mathfunc::min {*}$vref_pins]}]]
     puts "first_error_lsb = [expr {abs($first_error)}]"
     puts "idle_error_lsb = [expr {abs($idle_error)}]"
-    return {power tpa tpb cv1 cv2 idle}
+    puts "agree_lsb = $agree"
+    return $names
 }
 
 # R5: the test mode at once after ready and again after twenty conversions, in one deck
@@ -189,8 +231,9 @@ proc convert::main {} {
     set program [expr {[info exists ::env(CONVERT_PROGRAM)] ? $::env(CONVERT_PROGRAM) : ""}]
     switch -- $program {
         ""      { set decks [normal $dir $images $inputs $vref] }
+        both    { set decks [normal $dir $images $inputs $vref both] }
         r5      { set decks [r5 $dir $images $inputs $vref] }
-        default { adcrun::fail "unknown CONVERT_PROGRAM '$program' (r5 or unset)" }
+        default { adcrun::fail "unknown CONVERT_PROGRAM '$program' (both, r5 or unset)" }
     }
     set cpu [adcrun::report_cost $dir $decks]
     puts [format "decks_cpu_s = %.0f" $cpu]

@@ -65,7 +65,7 @@ proc convfig::worst_abs {values} {
 
 # LINE FIT
 
-# Least squares code = a + b vin: {a b residuals}
+# Least squares {a b residuals}
 proc convfig::line_fit {vins codes} {
     set n [llength $vins]
     if {$n != [llength $codes] || $n < 3} {
@@ -97,7 +97,7 @@ proc convfig::line_fit {vins codes} {
     return [list $a $b $residuals]
 }
 
-# Gain error in percent of 512/vref codes per volt; offset in LSB from 511.5 at vin = 0
+# Gain error (%) and offset (LSB)
 proc convfig::gain_offset {vins codes vref} {
     variable half
     lassign [line_fit $vins $codes] a b
@@ -111,7 +111,7 @@ proc convfig::gain_offset {vins codes vref} {
 
 # RECORDS
 
-# Lines '<cv|tm> LABEL PAIR FORCE c1 .. cN' into dicts {mode label pair force bits}
+# Records {mode label pair force bits}
 proc convfig::parse_records {text} {
     set records {}
     set number 0
@@ -150,7 +150,7 @@ proc convfig::record_line {record} {
     }
 }
 
-# Comparator pairs to -1, 0, +1; '10' is impossible
+# Comparator pairs to decisions
 proc convfig::decisions {bits} {
     variable decision_value
     set values {}
@@ -165,7 +165,7 @@ proc convfig::decisions {bits} {
 
 # TOOL OUTPUTS
 
-# 'G_A = x', 'G_B = x', 'W = 0x........' of tester/weight.tcl
+# Weight procedure output
 proc convfig::parse_weights {text} {
     set got {}
     foreach line [split $text \n] {
@@ -184,7 +184,7 @@ proc convfig::parse_weights {text} {
     return [list [dict get $got G_A] [dict get $got G_B] [dict get $got W]]
 }
 
-# 'code LABEL N' lines of benches/recombine_tb.sv, ending with 'done': dict label -> codes
+# Recombination testbench output
 proc convfig::parse_codes {text} {
     variable codes
     set result {}
@@ -209,7 +209,7 @@ proc convfig::parse_codes {text} {
 
 # RECOMBINATION
 
-# x of a decision list, MSB first: w' = g_p(i) w, x += D_i (w - w'), p(i) the first pair for odd i
+# x of a decision list, MSB first
 proc convfig::x_value {decisions first_pair g_a g_b} {
     if {$first_pair ni {A B}} {
         fail "first pair must be A or B, got '$first_pair'"

@@ -1,15 +1,11 @@
 headroom: saturation margin of the op-amp devices in both amplify states, schematic only
-*
-* The same clocked core, loads and DC-only paths as the loop bench: the core runs until the CMFB
-* refresh has settled, and the operating point is then solved around the levels the transient
-* reached, with pair A and then pair B amplifying a +0.5 V residue (outputs at 0.85 / 0.35 V).
 * The margin reads device internals, which an extracted netlist renumbers, so this deck runs on
 * the schematic only.
 
 .param t0=200n t1=1500n t2=1600n t3=1700n t4=1800n t5=1900n
 .param h={vdd} e=0.2n cmfb0=0.3
 
-* ---- supplies and references
+* SUPPLIES AND REFERENCES
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vrp vrps 0 0.85
@@ -21,7 +17,7 @@ vin vins 0 0.35
 rip vips vinp 5k
 rin vins vinn 5k
 
-* ---- device under test and its loads
+* DEVICE UNDER TEST AND ITS LOADS
 .ic v(outp)=0.6 v(outn)=0.6 v(xdut.xop.cmfb)={cmfb0}
 xdut vinp vinn refp refn refn vcmo outp outn
 + ta sa ia ia_b oa oa_b fa fa_b upa1 upa1_b 0 vdd upa2 upa2_b 0 vdd
@@ -32,7 +28,8 @@ xlad refp refn thh thl vcmo 0 refladder
 xch vinp vinn outp outn selv selo thh thl cclk qh qhb vh vdd 0 comparator
 xcl vinp vinn outp outn selv selo thl thh cclk ql qlb vl vdd 0 comparator
 
-* ---- controls: kit inverters fed the inverse level; dc = state A amplifying (for op and ac)
+* CONTROLS
+* kit inverters fed the inverse level; dc = state A amplifying (for op and ac)
 vta  nta  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1} 0 {t1+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3}
 + 0 {t3+e} {h} {t4+3n} {h} {t4+3n+e} 0)
 via  nia  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h})
@@ -79,16 +76,18 @@ xiub1b upb1_b upb1 vdd 0 sg13g2_inv_1
 xiub2 upb2   nub  vdd 0 sg13g2_inv_1
 xiub2b upb2_b upb2 vdd 0 sg13g2_inv_1
 
-* ---- comparator mux and clock: op-amp side selected except a 2.5 ns gap after each rising clock
+* COMPARATOR MUX AND CLOCK
+* op-amp side selected except a 2.5 ns gap from 0.5 ns after each rising clock
 * edge (its boost capacitors refresh there); VIN side off; strobe held in reset
-vselo nselo 0 dc 0 pulse(0 {h} 0 {e} {e} 2.5n 100n)
+vselo nselo 0 dc 0 pulse(0 {h} 0.5n {e} {e} 2.5n 100n)
 vselv nselv 0 dc {h}
 vcclk ncclk 0 dc {h}
 xiso  selo   nselo vdd 0 sg13g2_inv_1
 xisv  selv   nselv vdd 0 sg13g2_inv_1
 xicc  cclk   ncclk vdd 0 sg13g2_inv_1
 
-* ---- CMFB refresh: 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
+* CMFB REFRESH
+* 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
 * capacitors across the outputs)
 vck1 nck1s 0 dc 0 pulse({h} 0 1n 1n 1n 47n 100n)
 vck2 nck2s 0 dc {h} pulse({h} 0 51n 1n 1n 47n 100n)
@@ -99,7 +98,8 @@ xick1b ck1b ck1  vdd 0 sg13g2_inv_1
 xick2  ck2  nck2 vdd 0 sg13g2_inv_1
 xick2b ck2b ck2  vdd 0 sg13g2_inv_1
 
-* ---- DC-only paths: 1 MH (open at 1 kHz and above) in series with a resistor that is 1e15 ohm
+* DC-ONLY PATHS
+* 1 MH (open at 1 kHz and above) in series with a resistor that is 1e15 ohm
 * during the transient (the inductors alone stalled its time step) and 1 ohm for op and ac
 * summing nodes: sip = X - vod/2, sin = Y + vod/2 (X, Y set from the transient)
 lsp xdut.sip nsp_l 1meg
@@ -174,7 +174,8 @@ reset
 tran 1n 1900n 1500n
 rusage time
 
-* ---- snapshots 5 ns before a phase ends: a = end of P3, b = end of P4
+* SNAPSHOTS 5 NS BEFORE A PHASE ENDS
+* a = end of P3, b = end of P4
 let hv = v(vsup)[0]
 set hs = "$&hv"
 let kk = vector(4)

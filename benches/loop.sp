@@ -1,23 +1,12 @@
 loop: MDAC differential and CMFB loop gain in both amplify states, loaded by both comparators
-*
-* The capacitor-only nodes (summing nodes, CMFB sense node, boosted gates) have no DC path, so the
-* bench first runs the clocked core until the CMFB refresh has settled and then linearises around
-* the levels that transient reached. Pair A tracks VIN = +0.5 V until t1, then A and B alternate,
-* each amplifying with D = +1 (residue +0.5 V, the full output swing of 0.85 / 0.35 V). State A is
-* taken 5 ns before the end of P3, state B before the end of P4. Forcing the summing nodes grounds
-* the far end of Cf for AC, so the output sees 0.5 pF instead of about 0.26 pF and the margin
-* printed is slightly pessimistic. The comparators stay in reset (clk low) with their op-amp side
-* selected, as during an amplify phase. Noise is the closed-loop output noise of state A from 1 kHz
-* to 10 GHz referred to the stage input by G = 2; it contains the switches and not the sampled
-* kT/C.
-* The saturation margin of the op-amp devices reads device internals, which the extracted core
-* renumbers, so it is measured in headroom.sp on the schematic. Here gain_db, the op-amp's
-* low-frequency gain at full swing, shows a device that has left saturation.
+* Summing nodes, CMFB sense and boosted gates touch only capacitors, so the loop is linearised
+* around the levels a transient of the clocked core reached. Forcing the summing nodes grounds the
+* far end of Cf for AC, which makes the printed margin slightly pessimistic.
 
 .param t0=200n t1=1500n t2=1600n t3=1700n t4=1800n t5=1900n
 .param h={vdd} e=0.2n cmfb0=0.3
 
-* ---- supplies and references
+* SUPPLIES AND REFERENCES
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vrp vrps 0 0.85
@@ -29,7 +18,7 @@ vin vins 0 0.35
 rip vips vinp 5k
 rin vins vinn 5k
 
-* ---- device under test and its loads
+* DEVICE UNDER TEST AND ITS LOADS
 .ic v(outp)=0.6 v(outn)=0.6 v(xdut.xop.cmfb)={cmfb0}
 xdut vinp vinn refp refn refn vcmo outp outn
 + ta sa ia ia_b oa oa_b fa fa_b upa1 upa1_b 0 vdd upa2 upa2_b 0 vdd
@@ -40,7 +29,8 @@ xlad refp refn thh thl vcmo 0 refladder
 xch vinp vinn outp outn selv selo thh thl cclk qh qhb vh vdd 0 comparator
 xcl vinp vinn outp outn selv selo thl thh cclk ql qlb vl vdd 0 comparator
 
-* ---- controls: kit inverters fed the inverse level; dc = state A amplifying (for op and ac)
+* CONTROLS
+* kit inverters fed the inverse level; dc = state A amplifying (for op and ac)
 vta  nta  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1} 0 {t1+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3}
 + 0 {t3+e} {h} {t4+3n} {h} {t4+3n+e} 0)
 via  nia  0 dc {h} pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h})
@@ -87,16 +77,18 @@ xiub1b upb1_b upb1 vdd 0 sg13g2_inv_1
 xiub2 upb2   nub  vdd 0 sg13g2_inv_1
 xiub2b upb2_b upb2 vdd 0 sg13g2_inv_1
 
-* ---- comparator mux and clock: op-amp side selected except a 2.5 ns gap after each rising clock
+* COMPARATOR MUX AND CLOCK
+* op-amp side selected except a 2.5 ns gap from 0.5 ns after each rising clock
 * edge (its boost capacitors refresh there); VIN side off; strobe held in reset
-vselo nselo 0 dc 0 pulse(0 {h} 0 {e} {e} 2.5n 100n)
+vselo nselo 0 dc 0 pulse(0 {h} 0.5n {e} {e} 2.5n 100n)
 vselv nselv 0 dc {h}
 vcclk ncclk 0 dc {h}
 xiso  selo   nselo vdd 0 sg13g2_inv_1
 xisv  selv   nselv vdd 0 sg13g2_inv_1
 xicc  cclk   ncclk vdd 0 sg13g2_inv_1
 
-* ---- CMFB refresh: 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
+* CMFB REFRESH
+* 10 MHz two-phase through 50 ohm and kit inverters; dc = ck1 phase (refresh
 * capacitors across the outputs)
 vck1 nck1s 0 dc 0 pulse({h} 0 1n 1n 1n 47n 100n)
 vck2 nck2s 0 dc {h} pulse({h} 0 51n 1n 1n 47n 100n)
@@ -107,7 +99,8 @@ xick1b ck1b ck1  vdd 0 sg13g2_inv_1
 xick2  ck2  nck2 vdd 0 sg13g2_inv_1
 xick2b ck2b ck2  vdd 0 sg13g2_inv_1
 
-* ---- DC-only paths: 1 MH (open at 1 kHz and above) in series with a resistor that is 1e15 ohm
+* DC-ONLY PATHS
+* 1 MH (open at 1 kHz and above) in series with a resistor that is 1e15 ohm
 * during the transient (the inductors alone stalled its time step) and 1 ohm for op and ac
 * summing nodes: sip = X - vod/2, sin = Y + vod/2 (X, Y set from the transient)
 lsp xdut.sip nsp_l 1meg
@@ -163,7 +156,8 @@ lg12 xcl.xswon.g ng12_l 1meg
 rg12 ng12_l ng12 1e15
 vg12 ng12 0 dc 0
 
-* ---- AC forcing: 1 F when in use, 1 aF otherwise
+* AC FORCING
+* 1 F when in use, 1 aF otherwise
 cfsp xdut.sip fsp 1e-18
 cfsn xdut.sin fsn 1e-18
 vfsp fsp 0 dc 0 ac 0.5
@@ -191,7 +185,8 @@ set num_threads=1
 save vsup outp outn xdut.sip xdut.sin xdut.xop.cmfb xdut.xop.vbcm
 + xdut.gfap xdut.gfan xdut.gfbp xdut.gfbn xdut.goap xdut.goan xdut.gobp xdut.gobn
 + xch.xswop.g xch.xswon.g xcl.xswop.g xcl.xswon.g
-* ---- oscillation check
+
+* OSCILLATION CHECK
 * Pair B's capacitors close the loop at unity feedback from 200 ns, and a stable loop has settled
 * between the CMFB clock edges 15 ns later. An oscillating loop is linearised at once, because the
 * main run would take it hours of small steps; for the same reason this run's op fallback (a
@@ -215,7 +210,7 @@ if odpp > 0.02
   set osc = 1
 end
 
-* ---- main run
+* MAIN RUN
 * A short run reads the CMFB reference level from the bias, and the main run starts its CMFB node
 * there (an op of the whole deck has no DC path to the capacitor-only nodes).
 if $osc = 0
@@ -238,7 +233,9 @@ end
 if $osc = 1
   let drift_mv = 1e3
 else
-  * ---- snapshots 5 ns before a phase ends: a = end of P3, b = end of P4
+
+  * SNAPSHOTS 5 NS BEFORE A PHASE ENDS
+  * a = end of P3, b = end of P4
   let kk = vector(4)
   let tk = vector(4)
   let tk[0] = 1795n
@@ -492,7 +489,8 @@ foreach s 1 2
     quit 1
   end
 
-  * -- differential: A with the summing nodes forced, beta with the outputs forced
+  * DIFFERENTIAL
+  * A with the summing nodes forced, beta with the outputs forced
   alter cfsp = 1
   alter cfsn = 1
   ac dec 20 1k 3g
@@ -507,7 +505,9 @@ foreach s 1 2
   set pbv = $curplot
   alter cfop = 1e-18
   alter cfon = 1e-18
-  * -- CMFB: A_cm with cmfb forced, k with the output CM forced
+
+  * CMFB
+  * A_cm with cmfb forced, k with the output CM forced
   alter cfcm = 1
   ac dec 20 1k 3g
   let acm = ((v(outp) + v(outn)) / 2) / v(xdut.xop.cmfb)
@@ -526,6 +526,12 @@ foreach s 1 2
   let lcm = abs(lc)
   let ldp = cph(ld) * 180 / pi
   let lcp = cph(lc) * 180 / pi
+  * loop gain for the datasheet's Bode plot
+  if $s = 1
+    wrdata loop_bode_a.txt ldm ldp lcm lcp
+  else
+    wrdata loop_bode_b.txt ldm ldp lcm lcp
+  end
   * the network's own phase: that of -beta (0 deg at low frequency)
   let bp = cph(-{$pbv}.bv) * 180 / pi
   let am = abs({$pav}.av)

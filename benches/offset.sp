@@ -1,26 +1,25 @@
 offset: comparator trip points by successive approximation, decision time, supply current
+* One run is one mismatch sample, and alter keeps the draw through the search.
 
-* Both comparators on the ladder, each with its own input source through 5 kohm a side at 0.6 V
-* common mode. Trip point: ten steps of successive approximation over +-128 mV around +-125 mV
-* (0.25 mV), one short transient a step, the mux opened just before the strobe as in the
-* converter. One run is one mismatch sample; alter keeps the draw.
-* pos_mv, neg_mv: trip minus +125 mV (hi) and -125 mV (lo); tdec_ns: clock to valid of hi at its
-* trip +-10 mV; idd_ua: both comparators at 10 MHz; thh_mv, thl_mv, vcmo_mv, tap_kick_mv: ladder.
-
-* ---- supplies: VDD through 0.5 ohm; the comparators' supply through an ammeter ----
+* SUPPLIES
+* VDD through 0.5 ohm; the comparators' supply through an ammeter
 vsup  vdd0 0 {vdd}
 rsup  vdd0 vdd 0.5
 vicmp vdd vddc 0
 * on-chip supply decoupling and wiring of the VDD net (0.6 pF), and of the comparators' branch
 xcdd  vdd 0 cap_cmim w=20u l=20u
 xcddc vddc 0 cap_cmim w=10u l=10u
-* ---- reference through 50 ohm a pin; the ladder ----
+
+* REFERENCE
+* 50 ohm a pin, then the ladder
 vrefp rp0 0 {0.6 + vref/2}
 rrefp rp0 refp 50
 vrefn rn0 0 {0.6 - vref/2}
 rrefn rn0 refn 50
 xlad  refp refn thh thl vcmo 0 refladder
-* ---- inputs: 5 kohm per side, 0.6 V common mode (values set by alter in the search) ----
+
+* INPUTS
+* 5 kohm per side, 0.6 V common mode (values set by alter in the search)
 vihp  ihp0 0 0.6625
 rihp  ihp0 vinph 5k
 vihn  ihn0 0 0.5375
@@ -33,7 +32,9 @@ riln  iln0 vinnl 5k
 vop   op0 0 0.6
 rop   op0 outp 1k
 ron   op0 outn 1k
-* ---- controls: source -> kit buffer -> comparators; clock through 50 ohm with 1 ns edges ----
+
+* CONTROLS
+* source -> kit buffer -> comparators; clock through 50 ohm with 1 ns edges
 * mux: the op-amp side until 1 ns, then VIN until the gap opens it just before the strobe, as
 * clockgen's early edge does in the converter (the kick then lands on the hold capacitors alone)
 vsel  sel0 0 pwl(0 0 1n 0 1.1n {vdd} 10.8n {vdd} 10.9n 0)
@@ -44,10 +45,13 @@ xbselo selo selo0 vdd 0 sg13g2_buf_2
 vclk  clk0 0 pulse(0 {vdd} 10.5n 1n 1n 49n 100n)
 rclk  clk0 clk1 50
 xbclk clk clk1 vdd 0 sg13g2_buf_2
-* ---- the two comparators ----
+
+* THE TWO COMPARATORS
 xhi vinph vinnh outp outn selv selo thh thl clk qh qbh vh vddc 0 comparator
 xlo vinpl vinnl outp outn selv selo thl thh clk ql qbl vl vddc 0 comparator
-* ---- loads: each output drives one standard-cell input in the decision block ----
+
+* LOADS
+* each output drives one standard-cell input in the decision block
 xlqh  lqh  qh  vdd 0 sg13g2_inv_1
 xlqbh lqbh qbh vdd 0 sg13g2_inv_1
 xlvh  lvh  vh  vdd 0 sg13g2_inv_1
@@ -63,7 +67,8 @@ xlvl  lvl  vl  vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_singlescale
 let t0 = 0
-* ---- successive approximation, both comparators at once ----
+
+* SUCCESSIVE APPROXIMATION, BOTH COMPARATORS AT ONCE
 let loh = 0.125 - 0.128
 let hih = 0.125 + 0.128
 let lol = -0.125 - 0.128
@@ -117,7 +122,8 @@ echo "pos_mv = $&pos"
 echo "neg_mv = $&neg"
 echo "undecided_strobes = $&nbad"
 
-* ---- decision time: hi at its trip +- 10 mV ----
+* DECISION TIME
+* hi at its trip +- 10 mV
 let tworst = 0
 let s = -1
 while s lt 2
@@ -141,7 +147,8 @@ end
 let tdec = tworst * 1e9
 echo "tdec_ns = $&tdec"
 
-* ---- supply current at 10 MHz, input 0 V differential; average over 2 periods ----
+* SUPPLY CURRENT AT 10 MHZ
+* average over 2 periods
 * (TSTEP 0.1 ns: with 0.5 ns some mismatch samples stopped on 'timestep too small' at a reset edge)
 alter vihp dc = 0.6
 alter vihn dc = 0.6

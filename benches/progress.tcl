@@ -1,13 +1,11 @@
-# Runs a long command and reports the whole-converter decks under its run folder as they go.
-
 namespace eval progress {
-    variable period 30000           ;# ms between reports
-    variable seen {}                ;# log line already reported, per log file
+    variable period 30000           ;# ms
+    variable seen {}                ;# reported count per log
     variable done 0
     variable status 0
 }
 
-# Conversions started so far in a tester log, and the simulated time of the last one (ns)
+# Conversions started so far
 proc progress::tester_lines {text} {
     set starts {}
     foreach line [split $text \n] {
@@ -77,7 +75,7 @@ proc progress::output {channel} {
     }
 }
 
-# User and system seconds of the children this process has waited for (Linux /proc)
+# CPU time of waited children
 proc progress::child_cpu {} {
     set channel [open /proc/self/stat]
     set stat [read $channel]

@@ -1,14 +1,4 @@
-// Record-to-code bench: reads a record file and a weight word, runs recombine on every `cv`
-// record and prints one line "code <label> <code>" per record, then "done".
-//
-//   iverilog -g2012 -o build/recombine_tb.vvp benches/recombine_tb.sv rtl/recombine.sv
-//   vvp build/recombine_tb.vvp +records=FILE +w=HEX
-//
-// Records (tester/weight.tcl describes the format): <mode> <label> <pair> <force> <c1> ... <cN>,
-// '#' starts a comment line. cv records have 10 decisions and force "-"; tm records (21
-// decisions, D1 forced) are checked and skipped. Decision i uses the record's first pair for odd
-// i and the other pair for even i. A malformed line, a missing file or a missing +w ends the run
-// with $fatal (non-zero exit).
+// Testbench that turns the cv records of a file into codes with a given weight word.
 
 `timescale 1ns / 1ps
 
@@ -24,9 +14,9 @@ module recombine_tb;
 
     recombine dut (.*);
 
-    always #50 clk = ~clk;      // 10 MHz: one decision per 100 ns phase
+    always #50 clk = ~clk;      // 10 MHz
 
-    string fname, line, tok, label, mode, pair, frc;   // frc: the forced D1 field
+    string fname, line, tok, label, mode, pair, frc;   // frc forced D1
     string toks[$];
     int    fd, lineno, n;
     byte   ch;
@@ -54,16 +44,16 @@ module recombine_tb;
             line = "";
             if ($fgets(line, fd) == 0) break;
             lineno++;
-            // split the line into whitespace-separated tokens
+            // tokens
             toks.delete();
             tok = "";
             for (int i = 0; i < line.len(); i++) begin
                 ch = line[i];
-                if (ch == 8'd32 || ch == 8'd9 || ch == 8'd10 || ch == 8'd13) begin  // space tab LF CR
+                if (ch == 8'd32 || ch == 8'd9 || ch == 8'd10 || ch == 8'd13) begin
                     if (tok.len() > 0) toks.push_back(tok);
                     tok = "";
                 end else begin
-                    tok = {tok, string'(ch)};   // via a byte: string'(line[i]) crashes vvp 13
+                    tok = {tok, string'(ch)};   // string'(line[i]) crashes vvp 13
                 end
             end
             if (tok.len() > 0) toks.push_back(tok);
@@ -91,7 +81,9 @@ module recombine_tb;
                 else if (tok == "00") hl[i] = 2'b00;
                 else $fatal(1, "%s:%0d: malformed decision %0d '%s'", fname, lineno, i + 1, tok);
             end
+            // tm records are checked and skipped
             if (mode != "cv") continue;
+            // odd decisions on the first pair
             first_b = (pair == "B");
             @(negedge clk);
             start = 1'b1;
@@ -107,7 +99,7 @@ module recombine_tb;
         $finish(0);
     end
 
-    // A conversion that never produces a code is an error, not a hang.
+    // time-out
     initial begin
         #100ms;
         $fatal(1, "recombine_tb: time-out");

@@ -7,16 +7,14 @@ namespace eval ripple {
     variable amplitude 0.015
     variable half [expr {1000.0 / 6.0}]                    ;# half of the 333.3 ns period
     variable edge 2.0
-    variable lead 40.0                                     ;# window opens before the first rising clock edge
-    # A conversion is six ripple periods, so the delay fixes every edge. Six delays 55.6 ns apart
-    # cover the ripple period, and the first at 36 ns puts a rising and a falling edge 17.5 ns
+    variable lead 40.0                                     ;# window start before the clock
+    # Six delays 55.6 ns apart cover the ripple period. The first, at 36 ns, puts edges 17.5 ns
     # before the end of phase 10 and 6.4 ns before the end of phase 11.
     variable delays [lmap k {0 1 2 3 4 5} {expr {36.0 + $k * 2000.0 / 36.0}}]
     variable labels {clean 0 1 2 3 4 5}
 }
 
-# Square wave of +-amplitude in windows {t0 t1 reference}: high for the half period after each
-# reference + 2n half; each window takes its own phase at t0 within 0.5 ns, 0 V outside
+# Square wave in windows {t0 t1 reference}
 proc ripple::pwl {windows} {
     variable amplitude
     variable half
@@ -58,7 +56,7 @@ proc ripple::pwl {windows} {
     return [adcrun::points $points]
 }
 
-# Edges {time rising} of a window list, rising edges at reference + 2n half
+# Edges {time rising}
 proc ripple::edges {windows} {
     variable half
     set result {}
@@ -73,7 +71,7 @@ proc ripple::edges {windows} {
     return $result
 }
 
-# Time from the end of the last edge of each sense to an instant, over edges before it
+# Leads of both senses before an instant
 proc ripple::leads {edges instant} {
     variable edge
     set rise ""
@@ -94,7 +92,7 @@ proc ripple::leads {edges instant} {
     return [list $rise $fall]
 }
 
-# Windows of the rippled conversions of a deck: {label t0 t1 reference}
+# Windows {label t0 t1 reference}
 proc ripple::windows {labels starts} {
     variable delays
     variable lead
@@ -110,7 +108,7 @@ proc ripple::windows {labels starts} {
     return $result
 }
 
-# Leads before the ends of phases 10 and 11 of each rippled conversion: dict label -> 4 leads
+# Leads before phases 10 and 11 end
 proc ripple::table {windows starts labels} {
     set result {}
     foreach window $windows {
@@ -124,7 +122,7 @@ proc ripple::table {windows starts labels} {
     return $result
 }
 
-# Fails unless some conversion has each edge sense 2 to 20 ns before each phase end
+# Edge coverage check
 proc ripple::check_table {table} {
     set cases {"rising, phase 10" "falling, phase 10" "rising, phase 11" "falling, phase 11"}
     foreach index {0 1 2 3} what $cases {
@@ -150,9 +148,8 @@ proc ripple::main {} {
     set images [adcrun::build_tester $dir]
 
     # POWER-UP
-    # Its conversion is not compared. When it was the clean one, every rippled deck of a sample
-    # read the same +1 code (x +1.5 LSB) over it, whatever the delay, so the clean conversion runs
-    # in a resumed deck like the rippled ones.
+    # Run the clean conversion in a resumed deck like the rippled ones, not in this one. Taken
+    # here, it left every rippled code 1 LSB above it (x +1.5 LSB) whatever the delay.
     set plan [adcrun::write_deck $dir rip [list [list cv first $vin {}]] [dict get $images quick] \
         start quick store 1]
     adcrun::run_decks $dir rip
@@ -160,7 +157,6 @@ proc ripple::main {} {
     set state [adcrun::resumable [adcrun::read_state [adcrun::read_file [file join $dir rip state.raw]]]]
 
     # CLEAN AND RIPPLED CONVERSIONS
-    # One deck each, all started from the power-up deck's node voltages
     set plans {}
     set tables {}
     foreach k $labels {
@@ -185,17 +181,10 @@ proc ripple::main {} {
     }
     adcrun::run_decks $dir [dict keys $plans]
     set records {}
-    set worst 0.0
     dict for {name plan} $plans {
         lappend records {*}[adcrun::check_schedule $dir $name $plan]
-        lassign [adcrun::held_error [adcrun::read_file [file join $dir $name run.log]] $state] error node
-        puts [format "deck %s starts %.3f mV off the power-up state at worst (%s)" \
-            $name [expr {1e3 * $error}] $node]
-        set worst [expr {max($worst, $error)}]
     }
-    if {$worst > $adcrun::held_limit} {
-        adcrun::fail [format "a rippled deck left the power-up state by %.1f mV" [expr {1e3 * $worst}]]
-    }
+    adcrun::check_held $dir [dict keys $plans] $state
 
     # SHIFTS
     set x {}

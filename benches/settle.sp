@@ -1,33 +1,10 @@
 settle: MDAC residue settling after a 1 V differential output step
-*
-* mdac_core runs an initial step and four phases, its controls from sources through kit inverters:
-*   init (40 ns)      B's top plates and the summing nodes on VCMI (tb, sb), every boosted switch
-*                     off for 13 ns (each boost capacitor charges), then B's bottoms on the outputs
-*                     (ob, fb): B samples VCMO - VCMI, so its closed-loop reset holds the summing
-*                     nodes at VCMI once tb opens.
-*   P0 (to 500 ns)    A tracks VIN = -0.25 V; B flipped around the op-amp (closed-loop reset, 0 V).
-*                     The CMFB node starts at its refresh level (vbcm, read by a short run first).
-*   P1 (100 ns)       A amplifies with D = 0: residue -0.5 V; B samples it.
-*   P2 (100 ns)       B holds -0.5 V at unity gain; A tracks VIN = +0.5 V (changed during P1).
-*   P3 (400 ns)       A amplifies with D = +1: residue +0.5 V, a 1 V differential step from -0.5 V;
-*                     B samples it (its 1 pF a side is the charge kick of the sampling pair).
-* Edge order at each phase end: the sampling pair's top plates (tS) fall first, the other switches
-* 0.5 ns later, the next phase's switches rise 3 ns after the boundary.
-* Loads: both comparators (input mux on the op-amp outputs, held in reset) on the
-* refladder taps, the bias block on ibias.
-* Sources: VDD through 0.5 ohm, VIN through 5 kohm a side, REFP / REFN through 50 ohm (VCMI is
-* REFN), CMFB phases from a 10 MHz two-phase source through kit inverters with 1 ns gaps.
-* Prints: error_mv = |residue 75 ns into P3 - residue at the end of P3| (395 ns into P3);
-*         slew_ns (step from the switches closing to 90 %), slope_v_per_us (differential,
-*         20 % to 80 % of the step),
-*         resid_err_mv (settled residue - ideal 2 x 0.5 - Vref), r1_mv (P1 residue + 500 mV),
-*         hold_mv (B's held residue at the end of P2 - r1),
-*         voc_mv (output common mode - 600 mV at the end of P3), idd_ua (mean supply current in P0).
+* The sampling pair takes the residue while A amplifies, so its charge kick is part of the error.
 
 .param t0=200n t1=500n t2=600n t3=700n te=1100n cmfb0=0.3
 .param h={vdd} e=0.2n
 
-* ---- supplies and references
+* SUPPLIES AND REFERENCES
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 vrp vrps 0 0.85
@@ -41,7 +18,7 @@ vin vins 0 pwl(0 0.725 {t1+10n} 0.725 {t1+11n} 0.35)
 rip vips vinp 5k
 rin vins vinn 5k
 
-* ---- device under test and its loads
+* DEVICE UNDER TEST AND ITS LOADS
 xdut vinp vinn refp refn refn vcmo outp outn
 + ta sa ia ia_b 0 vdd fa fa_b upa1 upa1_b 0 vdd upa2 upa2_b dna2 dna2_b
 + tb sb 0 vdd ob ob_b fb fb_b 0 vdd 0 vdd 0 vdd 0 vdd
@@ -51,7 +28,8 @@ xlad refp refn thh thl vcmo 0 refladder
 xch vinp vinn outp outn selv selo thh thl cclk qh qhb vh vdd 0 comparator
 xcl vinp vinn outp outn selv selo thl thh cclk ql qlb vl vdd 0 comparator
 
-* ---- switch controls: each a kit inverter driven by the inverse level (source n<name>)
+* SWITCH CONTROLS
+* each a kit inverter driven by the inverse level (source n<name>)
 * pair A: tracks in P0 and P2, amplifies in P1 (D = 0: up1, dn2) and P3 (D = +1: up1, up2)
 vta  nta  0 pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1} 0 {t1+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3} 0 {t3+e} {h})
 via  nia  0 pwl(0 {h} {t0+3n} {h} {t0+3n+e} 0 {t1+0.5n} 0 {t1+0.5n+e} {h} {t2+3n} {h} {t2+3n+e} 0 {t3+0.5n} 0 {t3+0.5n+e} {h})
@@ -82,9 +60,9 @@ xiob  ob    nob  vdd 0 sg13g2_inv_1
 xiobb ob_b  ob   vdd 0 sg13g2_inv_1
 xifb  fb    nob  vdd 0 sg13g2_inv_1
 xifbb fb_b  fb   vdd 0 sg13g2_inv_1
-* comparators: op-amp side selected except a 2.5 ns gap after each 100 ns clock edge, VIN side
+* comparators: op-amp side selected except a 2.5 ns gap from 0.5 ns after each clock edge, VIN side
 * off, strobe held in reset
-vselo nselo 0 pulse(0 {h} 0 {e} {e} 2.5n 100n)
+vselo nselo 0 pulse(0 {h} 0.5n {e} {e} 2.5n 100n)
 vselv nselv 0 {h}
 vcclk ncclk 0 {h}
 xiso  selo  nselo vdd 0 sg13g2_inv_1
@@ -137,6 +115,8 @@ if (r75 > 1e8) or (rfin > 1e8) or (r1 > 1e8) or (rh > 1e8) or (t20 > 1e8) or (t8
   echo "settle: a measure failed"
   quit 1
 end
+* residue step for the datasheet's settling plot
+wrdata settle_residue.txt vod
 let error_mv = abs(r75 - rfin) * 1000
 let slew_ns = (tslew - 703n) * 1e9
 let slope_v_per_us = 0.6 / (t80 - t20) * 1e-6

@@ -1,34 +1,26 @@
 startup: bias start-up on a fast (1 us) and a slow (100 us) supply ramp
-* Two copies of the bias, each on its own supply: VDD ramps from 0 at 1 us, through 0.5 ohm,
-* to its final value in 1 us (f) or 100 us (s). ibn of each is loaded by a diode-connected pmos to
-* the same supply, as the op-amp's ibias pin (w = 4 um, l = 1 um), through an ammeter.
-* Iref is read as the ibn current (m5 copies m1 1:1).
-* Figures:
-*   start_us      worst over the two ramps of the time from VDD at 90 % of final to Iref at 90 % of
-*                 its final value (last crossing; 0 if Iref got there first)
-*   iref_ua       Iref at the end of the run (smaller of the two copies)
-*   iref_err_pct  Iref against its 10 uA design value, fast-ramp copy
-*   leg_na        start-up leg current at the end of the run, the larger of the two: voltage across
-*                 rleg over the resistance of a copy of rleg measured here at this corner
-*   idd_ua        bias supply current with the ibn current it sinks, fast-ramp copy, end of run
 
 .param tf = 1u
 .param ts = 100u
-* ---- fast ramp ----
+
+* FAST RAMP
 vsf  vdf0 0 pwl(0 0 1u 0 {1u + tf} {vdd})
 rsf  vdf0 vddf 0.5
 vmcf vddf vcf 0
 xbf  ibnf vcf 0 bias
 vmf  ldf ibnf 0
 xlf  ldf ldf vddf vddf sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* ---- slow ramp ----
+
+* SLOW RAMP
 vss0 vds0 0 pwl(0 0 1u 0 {1u + ts} {vdd})
 rss  vds0 vdds 0.5
 vmcs vdds vcs 0
 xbs  ibns vcs 0 bias
 vms  lds ibns 0
 xls  lds lds vdds vdds sg13_lv_pmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-* ---- a copy of rleg (rhigh 0.5 um x 5 um) with 10 mV across it, at the supply's potential ----
+
+* RLEG COPY
+* (rhigh 0.5 um x 5 um) with 10 mV across it, at the supply's potential
 vrt  vddf rt 0.01
 xrt  rt vddf 0 rhigh w=0.5u l=5u b=0
 

@@ -1,24 +1,6 @@
-switch: on-resistance and off-leakage of every switch type of mdac_core (design review R1)
-*
-* The switches are measured in place, inside mdac_core, with their real gate drive (kit inverters,
-* boost capacitors charged in a 20 ns off time). The driven side of every switch is an ideal
-* source ramped 0.3 -> 0.9 V in 1 us; 10 uA is pushed into the capacitor-side node, and
-* R_on = (V(node) - V(source)) / 10 uA. The capacitor currents of the ramps are under 1.5 %.
-*   window 1 (0.02 - 1.1 us): ia on: in   (VINP -> bottom of A's Cs half 1)
-*                             ob on: o    (output -> bottom of B's Cs half 1)
-*                             fb on: fb   (output -> bottom of B's Cf)
-*                             tb on: top  (VCMI -> B's top plates)
-*   window 2 (1.12 - 2.2 us): upa1, dna2 on: dacp (REFP -> A's p-side half 1, pmos)
-*                                            dacn (REFN -> A's n-side half 1, nmos)
-*                             sa on: sum  (summing node -> A's top plates; the summing node is
-*                                          forced by an ideal source in this window)
-* Each figure is the worst over the range the switch really sees: in, o, fb over 0.35-0.85 V
-* (input and output swing), top and sum over 0.3-0.4 V (VCMI), dacp over 0.8-0.9 V (REFP),
-* dacn over 0.3-0.4 V (REFN); the worst over the whole 0.3-0.9 V sweep is printed as *_sweep_*.
-* Leakage: after the transient, every switch off (dc levels), each capacitor-side node above held
-* by a source through a DC-only path at the far end of its range from the switch's driven side
-* (0.35 V against 0.85 V and the reverse); leak_max_pa is the largest current any holding source
-* supplies: what a held plate loses.
+switch: on-resistance and off-leakage of every switch type of mdac_core
+* The driven sides are ideal ramps and 10 uA is pushed into the capacitor side, so
+* R_on = (V(node) - V(source)) / 10 uA with under 1.5 % from the capacitor currents.
 
 .param h={vdd} e=0.2n
 
@@ -198,7 +180,9 @@ echo "ron_fb_sweep_ohm = $&ron_fb_sweep_ohm"
 echo "ron_top_sweep_ohm = $&ron_top_sweep_ohm"
 echo "ron_dacp_sweep_ohm = $&ron_dacp_sweep_ohm"
 echo "ron_dacn_sweep_ohm = $&ron_dacn_sweep_ohm"
-* ---- leakage: all switches off, held plates against the far end of the driven sides' range
+
+* LEAKAGE
+* all switches off, held plates against the far end of the driven sides' range
 alter rl1 = 1
 alter rl2 = 1
 alter rl3 = 1

@@ -1,48 +1,37 @@
-// tester_top: the production tester around the sequencer, as run inside ngspice (d_cosim, Icarus).
-// It is a bench, not product logic: it reads a program of conversions, drives the sequencer's
-// command inputs, records every conversion's raw decision stream in the record format of
-// tester/weight.tcl, and logs when each conversion starts so that the deck's held inputs can be
-// checked against the schedule.
-//
-// Files, in the run folder unless plusargs +prog:FILE, +rec:FILE, +log:FILE name others
-// (a colon, not "=", which ngspice reads as a parameter in d_cosim sim_args):
-//   tester.prog  one command a line:  cv LABEL              a normal conversion
-//                                     tp LABEL PAIR SIDE     a test pair: PAIR A or B takes the
-//                                                            forced D1; SIDE + (near +Vref/4) or -
-//   tester.rec   records:  <cv|tm> LABEL PAIR FORCE c1 .. cN
-//   tester.log   "ready T", "start LABEL MODE PAIR T" per conversion, "done T" (T in ns)
-// Ports: the analog side's bridges fill the inputs, then the outputs, in declaration order.
+// Production tester around the sequencer, run inside ngspice through d_cosim.
 `timescale 1ns/1ps
+// The d_cosim bridges connect by position, inputs first, so the port order must not change.
 module tester_top #(
   parameter int unsigned READY_CYCLES = 60
 ) (
   input  logic clk,
   input  logic rst_n,
-  input  logic d_h,
-  input  logic d_m,
-  output logic trk,
+  input  logic decision_high,
+  input  logic decision_low,
+  output logic track,
   output logic sel,
-  output logic msel,
-  output logic nfrc,
-  output logic fh_n,
-  output logic fm_n,
+  output logic vin_select,
+  output logic force_n,
+  output logic force_high_n,
+  output logic force_low_n,
   output logic ready
 );
-  logic start = 1'b0, tm = 1'b0, tm_pair = 1'b0, tm_side = 1'b0;
-  logic sdo_h, sdo_l, sdv, sdf, sdl, sdp, tmb;
+  logic start = 1'b0, test = 1'b0, test_pair = 1'b0, test_side = 1'b0;
+  logic stream_high, stream_low, stream_valid, stream_first, stream_last, stream_pair, test_busy;
 
-  // The sequencer's reset only acts on an edge. A deck that resumes from a power-up state starts
-  // with rst_n already low, so this copy falls at time 0 and resets it at once.
+  // The sequencer resets on an edge only. A resumed deck starts with rst_n already low, so this
+  // copy starts high and falls at time 0.
   logic seq_rst_n = 1'b1;
   always_comb seq_rst_n = rst_n;
 
   sequencer #(.READY_CYCLES(READY_CYCLES)) u_seq (
-    .clk, .rst_n(seq_rst_n), .start, .tm, .tm_pair, .tm_side, .d_h, .d_m,
-    .ready, .trk, .sel, .msel, .nfrc, .fh_n, .fm_n,
-    .sdo_h, .sdo_l, .sdv, .sdf, .sdl, .sdp, .tmb
+    .clk, .rst_n(seq_rst_n), .start, .test, .test_pair, .test_side, .decision_high, .decision_low,
+    .ready, .track, .sel, .vin_select, .force_n, .force_high_n, .force_low_n,
+    .stream_high, .stream_low, .stream_valid, .stream_first, .stream_last, .stream_pair, .test_busy
   );
 
-  // program
+  // PROGRAM
+  // One command a line: "cv LABEL", or "tp LABEL PAIR SIDE" with the forced pair and side + or -.
   localparam int MAXTOK = 64;
   string  kind [MAXTOK];
   string  label[MAXTOK];
@@ -51,7 +40,7 @@ module tester_top #(
   int     ntok = 0;
   int     k = 0;
 
-  // conversions started and not yet recorded
+  // conversions in flight
   string  qlabel[$];
   string  rec_mode, rec_label, rec_pair, rec_force, rec_bits;
   int     fprog, frec, flog, n;
@@ -59,16 +48,19 @@ module tester_top #(
   bit     done_logged = 0;
   logic [5:0] prev_cur = 6'd0;
 
+  // Plusargs take a colon, because ngspice reads "=" in sim_args as a parameter.
   string  fn_prog, fn_rec, fn_log;
   initial begin
     if (!$value$plusargs("prog:%s", fn_prog)) fn_prog = "tester.prog";
     if (!$value$plusargs("rec:%s", fn_rec)) fn_rec = "tester.rec";
     if (!$value$plusargs("log:%s", fn_log)) fn_log = "tester.log";
+
+    // read the program
     fprog = $fopen(fn_prog, "r");
     if (fprog == 0) $fatal(1, "tester_top: cannot read %s", fn_prog);
     while (!$feof(fprog)) begin
       line = "";
-      n = $fgets(line, fprog);
+      n    = $fgets(line, fprog);
       if (n <= 0) break;
       a = "";
       n = $sscanf(line, "%s", a);
@@ -91,44 +83,50 @@ module tester_top #(
     end
     if (ntok == 0) $fatal(1, "tester_top: %s holds no command", fn_prog);
     $fclose(fprog);
+
+    // open records and log
     frec = $fopen(fn_rec, "w");
     flog = $fopen(fn_log, "w");
     $fdisplay(frec, "# raw decision records written by benches/tester_top.sv in an ngspice run");
   end
 
-  // commands change on the rising edge, half a period before the sequencer takes them
+  // COMMANDS
+  // Commands change on the rising edge, half a period before the sequencer takes them.
   always @(posedge clk) begin
     if (ready && k < ntok) begin
-      start   <= 1'b1;
-      tm      <= (kind[k] == "tp");
-      tm_pair <= tpair[k];
-      tm_side <= tside[k];
+      start     <= 1'b1;
+      test      <= (kind[k] == "tp");
+      test_pair <= tpair[k];
+      test_side <= tside[k];
     end else begin
-      start   <= 1'b0;
-      tm      <= 1'b0;
+      start <= 1'b0;
+      test  <= 1'b0;
     end
   end
 
-  // after each falling edge: conversion starts and the decision stream
+  // RECORDS AND LOG
   always @(negedge clk) begin
     #0.2;
     if (ready && $time > 0 && flog != 0) begin
-      if (u_seq.sdv) begin
-        if (u_seq.sdf) begin
-          rec_mode  = u_seq.conv_tm ? "tm" : "cv";
-          rec_pair  = u_seq.conv_p ? "B" : "A";
+      // decision stream
+      if (u_seq.stream_valid) begin
+        if (u_seq.stream_first) begin
+          rec_mode = u_seq.conv_tm ? "tm" : "cv";
+          rec_pair = u_seq.conv_p ? "B" : "A";
           if (!u_seq.conv_tm) rec_force = "-";
           else if (u_seq.pair_side) rec_force = u_seq.pair_second ? "+1" : "0";
           else rec_force = u_seq.pair_second ? "0" : "-1";
           rec_bits  = "";
         end
-        rec_bits = {rec_bits, " ", u_seq.sdo_h ? "1" : "0", u_seq.sdo_l ? "1" : "0"};
-        if (u_seq.sdl) begin
+        rec_bits = {rec_bits, " ", u_seq.stream_high ? "1" : "0", u_seq.stream_low ? "1" : "0"};
+        if (u_seq.stream_last) begin
           rec_label = qlabel.pop_front();
           $fdisplay(frec, "%s %s %s %s%s", rec_mode, rec_label, rec_pair, rec_force, rec_bits);
           $fflush(frec);
         end
       end
+
+      // conversion start
       if (u_seq.cur == 6'd1 && prev_cur != 6'd1) begin
         if (!u_seq.pair_second) begin
           if (k >= ntok) $fatal(1, "tester_top: a conversion started with no command left");
@@ -140,6 +138,8 @@ module tester_top #(
                   u_seq.conv_tm ? "tm" : "cv", u_seq.conv_p ? "B" : "A", $realtime);
         $fflush(flog);
       end
+
+      // program done
       if (!done_logged && ntok > 0 && k >= ntok && qlabel.size() == 0) begin
         $fdisplay(flog, "done %.3f", $realtime);
         $fflush(flog);

@@ -55,8 +55,11 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - The weight word carries g_A and g_B, the test command names the pair that takes the forced
        decision, and recombine uses each pair's weight.
      - tests/weight.test (pairs 0.16 % apart, one weight against two); ``make mc`` residual
-     - tests/weight.test passed (2026-12-21). The mismatch residual run of the whole converter
-       is not built yet.
+     - tests/weight.test passed (2026-12-21). ``make mc`` on two mismatch samples at tt
+       (``CONVERT_PROGRAM=both signoff sim benches/convert_mc.toml convert_mc --corner tt``,
+       2026-12-21, extracted first-layout core, circuits as in 2067193): G_A 1.996337 and
+       1.998833, G_B 1.992478 and 1.992884, straight-line error 1.044 and 0.856 LSB with each
+       sample's own weights. Their code errors, 15 and 7 LSB, are offset (13.9 and -5.6 LSB).
    * - R4
      - With the switches held in amplify, the summing nodes and the CMFB sense node touch only
        capacitors, so the AC operating point sits wherever gmin puts it.
@@ -235,9 +238,13 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - About 250 test pairs per order, a fit over all records that prints each G's standard
        error, and a tolerance set from the measured scatter. The model's SNDR run takes W from its
        own noisy test mode.
-     - A tcltest on seeded noisy records; the model at ss over several seeds
-     - Not run yet: both runs come with the real-number model, which is not built. The
-       procedure still has its fixed tolerance.
+     - A tcltest on seeded noisy records; the model at ss
+     - tests/weight.test (2026-12-21): 2,000 noisy records (250 uV rms a residue, 250 test pairs
+       per order and threshold) give G within 0.02 % with no DISAGREE and a standard error of
+       5.4e-5 of G; over 80 seeds the printed standard error (1.23e-4) matches the scatter
+       (1.27e-4); a block of repetitions 10 sigma off must DISAGREE. The agreement tolerance now
+       comes from the scatter. The model bench at ss takes W from its own noisy test mode with
+       the production count (``make model``).
    * - R21
      - The loop bench's integrated noise is 199 uV at ss and 236 uV at tt for the op-amp alone
        against 130 uV, which leaves the SNDR budget at 57.8 dB before extraction.
@@ -253,4 +260,8 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - The production sequence tests each pair near both thresholds and the procedure averages
        the two.
      - A tcltest with the offset planted; a mismatch sample with the test mode on both sides
-     - Not run yet: both come with the real-number model, which is not built.
+     - tests/weight.test (2026-12-21): a planted D = 0 offset biases G by 3.4e-4 from one side
+       alone and cancels within 3e-7 from both. ``make mc`` (run under R3) fits D = 0 levels of
+       -1.8 and -2.4 mV on the two samples, 0.5 to 1 mV beyond the nominal 1.2 to 1.5 mV that the
+       model's decks then found on the first layout. The drawn core carried that nominal level
+       from its array wiring; the shields drawn since take it to under 0.1 mV.

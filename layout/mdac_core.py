@@ -1,4 +1,6 @@
 import os
+import re
+
 import pya
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -10,9 +12,7 @@ upb2_b dnb2 dnb2_b ck1 ck1b ck2 ck2b ibias vdd vss""".split()
 
 # NETLIST
 
-# Sizes and nets are read from the cells, so a resized device is drawn as the file has it; a device
-# that no row below names stops the script. Failures raise: sys.exit inside klayout -zz ends with
-# status 0 and prints nothing.
+# Failures raise, because sys.exit inside klayout -zz ends with status 0 and prints nothing.
 
 def value(text, params):
     text = text.strip("{}")
@@ -110,11 +110,11 @@ def shapes_of(cell, layer):
                   for b in [b.bbox()])
 
 
-# Every terminal lands on Metal2 (device rows) or Metal4 (capacitor rows) and runs down to the
-# Metal3 track of its net in the channel below its row.
+# terminal drops to the Metal3 channels
 drops = []       # (row, net, x, y, metal)
 wells = []       # (row, body, x0, x1)
 m4_used = []     # (x, y0, y1, net)
+plates = []      # (device, x0, x1, y0, y1) of the boost capacitors
 rows = []
 
 # DEVICES
@@ -132,10 +132,10 @@ def mos(name, x, y, row, nets=None, w=None, ng=None):
         rect("m1", cx - 0.145, y, cx + 0.145, y + 0.32)
         cut("v1", cx, y + 0.145)
         drops.append((row, s if i % 2 == 0 else d, cx, y + 0.29, "m2"))
-    # gate bar, contacted left of the active
+    # gate bar
     gates = shapes_of(cell, "poly")
     lane = x - 0.45
-    # on the 5 nm grid also for fingers such as 22 um / 6
+    # 5 nm grid for fingers such as 22 um / 6
     bar = y + round((finger + 0.28) / 0.005) * 0.005
     rect("poly", lane - 0.15, bar - 0.15, x + gates[-1][2], bar + 0.15)
     cut("cont", lane, bar, 0.16)
@@ -169,7 +169,7 @@ def resistor(name, x, y, row):
 
 
 def device_row(row, x, y, items, kind):
-    # a new body net opens its own well; a tap at least every 12 um
+    # wells, a tap every 12 um
     height, last_tap, body_now, well_start = 0.0, -99.0, None, x
     x += 1.0
     for item in items:
@@ -206,14 +206,14 @@ def device_row(row, x, y, items, kind):
     return x
 
 
-# end dummies: every terminal on the rail, so LVS drops them
+# end dummies, dropped by LVS
 def dummy(name, kind):
     spec = devices[name]
     rail = "vdd" if kind == "p" else "vss"
     return (name, {"nets": [rail] * 4, "w": spec["w"] / spec["ng"], "ng": 1})
 
 
-# matched pairs in ABBA, repeated for wide pairs (ABBAABBA for four pieces)
+# matched pairs in ABBA
 def interleave(a, b, pieces=2):
     for name in (a, b):
         if devices[name]["ng"] % pieces:
@@ -225,16 +225,16 @@ def interleave(a, b, pieces=2):
 
 # CAPACITORS
 
-# bottom plate (Metal5) from x to x + w + 1.2; both plates tab out to the right
+# MIM unit, tabs to the right
 def capacitor(top_net, bottom_net, x, y, w, l, gap_x, row):
     cell = pcell("cmim", {"w": "%.3fu" % w, "l": "%.3fu" % l}, x + 0.6, y + 0.6)
     plate = w + 1.2
-    # TopMetal1 inset grows with the PCell size
+    # inset grows with PCell size
     _, _, plate_edge, plate_top = shapes_of(cell, "tm1")[0]
     plate_edge += x + 0.6
     right = x + plate
     x_top, x_bottom = gap_x[top_net], gap_x[bottom_net]
-    # a short plate keeps the top tab clear of the bottom tab on Metal5
+    # top tab clear of bottom tab
     ytab = max(y + 0.6 + plate_top - 1.94, y + 0.9)
     ytv = ytab + 0.82
     rect("tm1", plate_edge - 0.2, ytab, right + 1.19, ytab + 1.64)
@@ -255,14 +255,14 @@ def cap_row(row, x, y, names):
         right = x + spec["w"] + 1.2
         t, b = spec["nets"]
         capacitor(t, b, x, y, spec["w"], spec["l"], {t: right + 1.2, b: right + 1.7}, row)
+        plates.append((name, x + 0.6, x + 0.6 + spec["w"], y + 0.6, y + 0.6 + spec["l"]))
         height = max(height, spec["l"] + 1.2)
         x = right + 2.3
     rows.append(dict(row=row, y=y, top=y + height, kind="c"))
     return x
 
 
-# Array: 4 x 4 units in common centroid inside a ring of dummies. Cs halves and the two Cf
-# units of each side sit point-symmetric about the centre; p and n sides mirror left to right.
+# common centroid inside a dummy ring
 ARRAY = [["c1ap", "cfbp1", "cfbn1", "c1an"],
          ["c1bp", "cfap1", "cfan1", "c1bn"],
          ["c2bn", "cfan2", "cfap2", "c2bp"],
@@ -292,8 +292,8 @@ def cap_array(row, x, y):
         gap_x = {net: right + 1.2 + 1.0 * i for i, net in enumerate(nets)}
         for r, t, b in units:
             capacitor(t, b, cx, y + (5 - r) * pitch_y, UNIT, UNIT, gap_x, row)
-        # vss between the drops: top plates otherwise couple to the other pair's bottoms
-        for i in range(len(nets) - 1):
+        # vss shields between drops and past the last, which faced the next column's bottom plates
+        for i in range(len(nets) if len(nets) > 1 else 0):
             drops.append((row, "vss", right + 1.7 + 1.0 * i, y + 6 * pitch_y - 1.0, "m4"))
         cx = max(max(gap_x.values()) + 0.45, right + 2.3)
     rows.append(dict(row=row, y=y, top=y + 6 * pitch_y, kind="c"))
@@ -302,10 +302,9 @@ def cap_array(row, x, y):
 
 # PLACEMENT
 
-# Each group of boosted switches starts above its own boost ("at": no further left than that
-# device's x in the trial placement below), so that gate wires run straight down.
+# Each boosted switch group starts above its own boost ("at"), so that gate wires run straight.
 SIDES = ["ap", "bp", "bn", "an"]
-origin = {}      # device -> x of its first finger
+origin = {}      # device -> x
 switch_row = []
 for s in SIDES:
     switch_row += [("xmt" + s,), ("xms" + s,), ("at", "xgi%s_xmxn" % s), ("xmi%s1" % s,),
@@ -314,7 +313,7 @@ for s in SIDES:
                    ("xdn%s2" % s,)]
 
 op = lambda n: "xop_" + n
-# the m7 replica sits between the two m7 groups, at m7's finger width
+# m7 replica between the m7 groups
 opamp_p = ([dummy(op("xm1a"), "p")] + interleave(op("xm1a"), op("xm1b"), 4) + [dummy(op("xm1a"), "p")]
            + [(op("xm0"),)] + interleave(op("xm5a"), op("xm5b"), 4) + interleave(op("xm6a"), op("xm6b"))
            + [dummy(op("xm7a"), "p")] + interleave(op("xm7a"), op("xm7b"))[:2] + [(op("xmr7"),)]
@@ -329,8 +328,7 @@ opamp_n = ([dummy(op("xm3a"), "n")] + interleave(op("xm3a"), op("xm3b")) + inter
            + [(op("xrza"),), (op("xrzb"),)])
 opamp_c = [op(n) for n in ("xcca", "xccb", "xccp", "xccn", "xccg", "xcsp", "xcsn")]
 
-# Each boost keeps its devices together, so that its x, ct and g wires stay a few um long: the
-# mxp of a boost sits in the vdd well next to its own ct well, with the side's DAC pmos.
+# Keep each boost's devices together, so that its x, ct and g wires stay a few um long.
 BOOSTS = ["xg%s%s" % (kind, s) for s in SIDES for kind in "iof"]
 boost_p = []
 for s in SIDES:
@@ -353,15 +351,15 @@ if missing:
 
 PITCH = {"array": 1.0}
 CLOCKS = ("ck1", "ck1b", "ck2", "ck2b")
-SLACK = 6.0      # how far a spine may sit from its net's middle x
-# Summing nodes and top plates get no track beside them and 1.5 um to the next Metal4: a boosted
-# gate track beside sin put 2.7 fF on it and moved the settled residue by 28 mV at ss.
+SLACK = 6.0      # spine offset from its net's middle
+# Summing nodes and top plates get no track beside them, because a boosted gate track beside sin
+# put 2.7 fF on it and moved the settled residue by 28 mV at ss.
 QUIET = {"sin", "sip", "tap", "tan", "tbp", "tbn"}
-# Only the switch and boost rows share track levels. Packed op-amp channels moved the extracted
-# output common mode at ss from -9 to -14 mV, past the 10 mV that the loop bench accepts, so the
-# op-amp rows and the array keep a level for each net.
+# Never pack the op-amp rows. Shared levels there moved the extracted output common mode at ss
+# from -9 to -14 mV, past the 10 mV that the loop bench accepts.
 PACKED = ("switch", "boost_n", "boost_p", "boost_c")
-levels = {}      # (row, net) -> track index below the row
+levels = {}      # (row, net) -> track index
+reserved = {}    # (row, net) -> x span that its track level holds in a packed row
 
 
 def channel_depth(row):
@@ -369,8 +367,7 @@ def channel_depth(row):
     return 1.2 + PITCH.get(row, 0.5) * (max(used) + 2)
 
 
-# The boost rows sit right under the switches they drive: every fF on a boosted gate or on a
-# boost capacitor's top takes its share of the boost (a 200 um gate route cost 0.25 V of Vgs at ss).
+# Boost rows sit right under their switches, because a 200 um gate route cost 0.25 V of Vgs at ss.
 plan = [("array", "c", None), ("switch", "n", switch_row), ("boost_n", "n", boost_n),
         ("boost_p", "p", boost_p), ("boost_c", "c", boost_c), ("opamp_p", "p", opamp_p),
         ("opamp_n", "n", opamp_n), ("opamp_c", "c", opamp_c)]
@@ -400,19 +397,18 @@ def place(depth):
 
 # TRACKS
 
-# A trial placement gives every terminal's x (rows never move sideways). Nets whose x ranges are
-# apart then share a track level, so the channels stay shallow and spines short; a net that
-# spans rows keeps room for its spine within SLACK of its middle.
+# Nets apart in x share a track level, so that channels stay shallow.
 def free(taken, level, x0, x1):
     return all(x1 + 0.8 < a or x0 - 0.8 > b for a, b in taken.get(level, []))
 
 
 final = top
 for trial in range(2):
-    # the first trial gives the boosts' x to the switch row's "at" items
+    # first trial for the "at" items
     drops.clear()
     wells.clear()
     rows.clear()
+    plates.clear()
     top = ly.create_cell("trial")
     place(lambda row: 0.0)
     if trial == 0:
@@ -430,8 +426,8 @@ for info in rows:
     for r, net, *_ in drops:
         if r == row and net not in order:
             order.append(net)
-    # Clock tracks go nearest the row, ahead of the rail. A clock gate drop that ran down the
-    # whole channel beside the CMFB switches' drops put 1 to 2 fF on the sense nodes.
+    # Clock tracks go nearest the row, because a clock drop down the whole channel put 1 to 2 fF
+    # on the CMFB sense nodes.
     order = [n for n in order if n in CLOCKS] + [n for n in order if n not in CLOCKS]
     if row not in PACKED:
         levels.update({(row, net): i for i, net in enumerate(order)})
@@ -452,12 +448,14 @@ for info in rows:
             if i + k >= 0:
                 taken.setdefault(i + k, []).append((x0, x1))
         levels[(row, net)] = i
+        reserved[(row, net)] = (x0, x1)
 ly.delete_cell_rec(top.cell_index())
 top = final
 drops.clear()
 wells.clear()
 m4_used.clear()
 rows.clear()
+plates.clear()
 place(channel_depth)
 for r, net, x, *_ in drops:
     if not min(spans[net][r]) <= x <= max(spans[net][r]):
@@ -489,7 +487,68 @@ for row, net, x, ydrop, metal in drops:
         cut("v3", x, yt)
         m4_used.append((x, yt - 0.145, ydrop, net))
 
+# ARRAY SHIELDS
+
+# Each vss drop between two signal drops goes on down to where the shorter of them ends, and a vss
+# line runs between every two tracks of the array channel. Unshielded, the drops and tracks gave
+# the Cs halves of a side up to 3 fF apart on their own top plate, which offset the D = 0 residue
+# by 1.5 mV at ss, and coupled each pair's bottom plates to the other pair's top plates.
+array_low = min(yt for (row, _), (yt, *_) in tracks.items() if row == "array") - 0.6
+signal_drops = [(x, net) for row, net, x, _, metal in drops if row == "array" and net != "vss"]
+for row, net, x, ydrop, metal in list(drops):
+    if row != "array" or net != "vss":
+        continue
+    sides = [other for xo, other in signal_drops if abs(abs(xo - x) - 0.5) < 0.01]
+    if len(sides) == 2:
+        yt = tracks[(row, net)][0]
+        bottom = max(tracks[(row, other)][0] for other in sides) - 0.145
+        rect("m4", x - 0.1, bottom, x + 0.1, yt)
+        m4_used.append((x, bottom, yt, net))
+
 # SPINES
+
+# Output and feedback boosts follow the output that the other pair holds. The sin spine 2 um from
+# goap and under its boost capacitor took 3.7 fF from them, most of pair B's coupling to the held
+# output, so quiet spines keep 3 um from these nets and pass under none of these capacitors.
+FOLLOWERS = re.compile(r"^(xg[of][ab][pn]_(ct|cbot|x)|g[of][ab][pn])$")
+FOLLOWER_CAPS = re.compile(r"^xg[of][ab][pn]_xcb$")
+
+
+def clear(net, x, low, high):
+    for xo, y0, y1, other in m4_used:
+        if high < y0 - 0.3 or low > y1 + 0.3:
+            continue
+        gap = 0.5
+        if QUIET & {net, other}:
+            gap = 3.0 if FOLLOWERS.match(net) or FOLLOWERS.match(other) else 1.5
+        if abs(x - xo) < gap:
+            return False
+    if net in QUIET:
+        for name, x0, x1, y0, y1 in plates:
+            if FOLLOWER_CAPS.match(name) and x0 - 1.0 <= x <= x1 + 1.0 and low < y1 and high > y0:
+                return False
+    return True
+
+
+# vss lines beside a quiet spine, grounded on a vss track that they cross or on the array channel's
+# line below the spine's own track
+def shield_spine(x, low, high, present):
+    for side in (-0.9, 0.9):
+        xs = round(x + side, 3)
+        grounds = [yt for (row, net), (yt, x0, x1) in tracks.items()
+                   if net == "vss" and low < yt < high and x0 - 0.15 <= xs <= x1 + 0.15]
+        if not grounds and present[0][1] == "array":
+            grounds = [present[0][0][0] - 0.5]
+        if not grounds:
+            raise RuntimeError("no vss track under the shield at x %.2f" % xs)
+        for xo, y0, y1, other in m4_used:
+            end = 0.21 if other in ("vss", "shield") else 0.3
+            if abs(xs - xo) < 0.5 and not (high < y0 - end or low > y1 + end):
+                raise RuntimeError("the shield at x %.2f meets %s" % (xs, other))
+        rect("m4", xs - 0.1, low, xs + 0.1, high)
+        cut("v3", xs, grounds[0])
+        m4_used.append((xs, low, high, "shield"))
+
 
 order = [info["row"] for info in rows]
 nets = sorted({net for _, net in tracks}, key=lambda net: (net not in QUIET, net))
@@ -499,10 +558,14 @@ for net in nets:
         continue
     ys = [t[0] for t, _ in present]
     low, high = min(ys) - 0.145, max(ys) + 0.145
-    for step in range(int(4 * SLACK) + 1):
+    # A quiet spine may go as far as its tracks in packed rows already reach.
+    near, far = middle[net] - SLACK, middle[net] + SLACK
+    reach = [reserved[(row, net)] for _, row in present if (row, net) in reserved]
+    if net in QUIET and reach:
+        near, far = max(a for a, _ in reach), min(b for _, b in reach)
+    for step in range(int(4 * max(middle[net] - near, far - middle[net], SLACK)) + 1):
         x = round(middle[net] + 0.5 * ((step + 1) // 2) * (1 if step % 2 else -1), 2)
-        if x >= 0.5 and all(abs(x - xo) >= (1.5 if QUIET & {net, other} else 0.5)
-                            or high < y0 - 0.3 or low > y1 + 0.3 for xo, y0, y1, other in m4_used):
+        if x >= 0.5 and near <= x <= far and clear(net, x, low, high):
             break
     else:
         raise RuntimeError("no free Metal4 column for %s" % net)
@@ -511,6 +574,39 @@ for net in nets:
     for track, _ in present:
         cut("v3", x, track[0])
         track[1], track[2] = min(track[1], x), max(track[2], x)
+    if net in QUIET:
+        shield_spine(x, low, high, present)
+
+# array channel lines and the bar that grounds them
+array_tracks = [(yt, x0, x1) for (row, _), (yt, x0, x1) in tracks.items() if row == "array"]
+array_left = min(x0 for _, x0, _ in array_tracks) - 1.0
+array_right = max(max(x1, x0 + 0.5) for _, x0, x1 in array_tracks) + 1.0
+ground = tracks[("array", "vss")]
+ground[1] = min(ground[1], array_left)
+for yt, *_ in array_tracks:
+    if yt < ground[0]:
+        rect("m3", array_left - 0.1, yt + 0.4, array_right, yt + 0.6)
+rect("m3", array_left - 0.1, array_low, array_left + 0.1, ground[0])
+rect("m3", array_left - 0.1, array_low, array_right, array_low + 0.2)
+
+# Quiet tracks in packed rows get vss lines on the free levels beside them, each grounded where a
+# vss drop or Metal4 line crosses it. Without them b1bn two levels from sip put 0.45 fF on it
+# against 0.14 fF from b2bn.
+for (row, net), (x0, x1) in sorted(reserved.items()):
+    if net not in QUIET:
+        continue
+    yt = tracks[(row, net)][0]
+    for y in (yt - PITCH.get(row, 0.5), yt + PITCH.get(row, 0.5)):
+        a, b = x0 - 0.5, x1 + 0.5
+        vias = [("v2", xd) for r, n, xd, ydrop, metal in drops
+                if r == row and n == "vss" and metal == "m2" and a + 0.2 < xd < b - 0.2
+                and tracks[(r, n)][0] < y < ydrop]
+        vias += [("v3", xo) for xo, y0, y1, other in m4_used
+                 if other in ("vss", "shield") and a + 0.2 < xo < b - 0.2 and y0 < y - 0.2 and y + 0.2 < y1]
+        if vias:
+            rect("m3", a, y - 0.1, b, y + 0.1)
+            for layer, xv in vias:
+                cut(layer, xv, y)
 
 for (row, net), (yt, x0, x1) in tracks.items():
     rect("m3", x0 - 0.15, yt - 0.1, max(x1, x0 + 0.5) + 0.15, yt + 0.1)

@@ -1,34 +1,4 @@
-// Recombination adder: raw 1.5-bit decisions and the tester's weight word in, a 10-bit code out.
-//
-// Each capacitor pair p has interstage gain G_p and weight g_p = 1/G_p; the weight word is
-// w = {g_B, g_A}, each unsigned Q0.16 (nominal 0x8000_8000 = G 2.0). MSB first, one multiply per
-// decision (one per 100 ns phase), so nothing chains after the last decision:
-//     w_acc = 1; x = 0; per decision: w' = g_p w_acc; x = x + D (w_acc - w'); w_acc = w'
-//     code  = clamp(floor(512 (1 + x)), 0, 1023)
-// x ~ VIN/Vref; with g = 0.5 exactly x = sum D_i 2^-i.
-//
-// Fixed point (FW = 28 fraction bits):
-//   w_acc  unsigned Q1.28 (29 bits), 1.0 after start, non-increasing since g < 1;
-//   g      unsigned Q0.16, exact: the real-number formula uses g = w/2^16;
-//   w'     = floor(g * w_acc / 2^16): the 45-bit product truncated back to Q1.28, error < 2^-28;
-//   x      signed Q3.28 (32 bits): |x| <= 1 - w_acc <= 1 at every step, so it never overflows.
-// Error bound: w_acc after decision i is at most i*2^-28 below the exact product (each earlier
-// error is scaled by g < 1), so x after N decisions is within sum_i (2i - 1) 2^-28 = N^2 2^-28 of
-// the real-number x: 100 * 2^-28 = 3.7e-7 (< 2^-21) for a 10-decision conversion, 1.6e-6 for a
-// 21-decision test record. The code equals the real-number formula's code except where the exact
-// x lies within that bound of a code edge (edges at multiples of 2^-9).
-//
-// Decisions: {d_hi, d_lo} = 11 is +1, 01 is 0, 00 is -1. The impossible comparator pair 10 (high
-// above +Vref/4 while low below -Vref/4) is taken as 0, the middle value; the tester's records
-// flag it, the adder cannot.
-//
-// Timing: start (a pulse before the first decision, or in the same cycle as it) begins a
-// conversion: w_acc = 1, and x starts from 0 at its first decision. Each d_valid cycle does one
-// multiply (stage 1); the next cycle adds D (w - w') into x (stage 2) and, after the last
-// decision, loads code and raises code_valid for one cycle: the code is valid from the second
-// rising edge after the one that took the last decision. Decisions may come every cycle and
-// conversions back to back. Active-low asynchronous reset: code = 0, code_valid = 0, w_acc = 1,
-// x = 0; no output is unknown after reset.
+// Recombination adder: raw 1.5-bit decisions and the weight word in, the 10-bit code out.
 
 `timescale 1ns / 1ps
 

@@ -1,58 +1,30 @@
-// sequencer: phase sequencing, power-up wait, test mode and raw-decision stream of the
-// paced-cyclic-adc cyclic converter.
-//
-// Timing. One phase is one period of the 10 MHz clock. The sequencer acts on the falling clock
-// edge, in the middle of a phase: there it reads the decision captured at the start of the phase,
-// and works out the levels (trk, sel) of the NEXT phase. Two output registers on the rising edge,
-// which is the phase boundary, drive them; they change inside clockgen's gap, and clockgen makes
-// every switch edge from that rising edge. The comparator input select (msel) and the forced
-// decision (nfrc, fh_n, fm_n) act directly, half a period after they change.
-//
-// A conversion: phases 1-10 track (pair P samples VIN, the other pair holds around the op-amp),
-// phases 11..10+NA amplify (NA = 9, or 20 in test mode; residue k is amplified by P for odd k and
-// by the other pair for even k), then one capture phase in which the last decision is read and
-// the pairs return to tracking for the next conversion. A normal conversion is 20 phases (2 us),
-// a test conversion 31.
-//
-// Test mode: a request (tm) taken when a conversion starts runs a test pair: two conversions of
-// the held input with the first decision forced to the lower and then the upper of its two
-// neighbouring values (tm_side: 1 near +Vref/4 forces 0 then +1; 0 near -Vref/4 forces -1 then 0),
-// with pair tm_pair taking D1, and 20 decisions after the forced one. The raw decisions of every
-// conversion stream out as they are read (sdo_h, sdo_l, sdv; sdf marks D1, sdl the last one, sdp
-// names the pair whose weight applies to the decision), which the tester records.
-//
-// Decision code: d_h = 1 when the input was above +Vref/4, d_m = 1 when below -Vref/4 (after the
-// forced-decision mux of the decision block, i.e. the value that drove the DAC). The stream gives
-// the two comparator bits "hl": sdo_h = d_h, sdo_l = !d_m (11 = +1, 01 = 0, 00 = -1, 10 = invalid).
-//
-// Power-up: after reset the sequencer counts READY_CYCLES clock cycles before it raises ready and
-// accepts start; clockgen runs the CMFB refresh from the free-running clock meanwhile.
+// Phase sequencer of the cyclic converter, with its power-up wait, test mode and decision stream.
 `timescale 1ns/1ps
 module sequencer #(
   parameter int unsigned READY_CYCLES = 60  // 6 us: twice the bias start-up plus CMFB settling
 ) (
   input  logic clk,
-  input  logic rst_n,      // asynchronous, active low
-  input  logic start,      // convert back to back while high (taken once ready)
-  input  logic tm,         // test-pair request, taken when a conversion starts
-  input  logic tm_pair,    // 0: pair A takes the forced D1, 1: pair B
-  input  logic tm_side,    // 1: held input near +Vref/4; 0: near -Vref/4
-  input  logic d_h,        // captured decision: input above +Vref/4
-  input  logic d_m,        // captured decision: input below -Vref/4
+  input  logic rst_n,          // asynchronous, active low
+  input  logic start,          // convert back to back while high (taken once ready)
+  input  logic test,           // test-pair request, taken when a conversion starts
+  input  logic test_pair,      // 0: pair A takes the forced D1, 1: pair B
+  input  logic test_side,      // 1: held input near +Vref/4; 0: near -Vref/4
+  input  logic decision_high,  // captured decision: input above +Vref/4
+  input  logic decision_low,   // captured decision: input below -Vref/4
   output logic ready,
-  output logic trk,        // this phase tracks (changes at the rising edge)
-  output logic sel,        // this phase: 1 = pair A is around the op-amp, 0 = pair B
-  output logic msel,       // comparator inputs on VIN (1) or on the op-amp output (0)
-  output logic nfrc,       // 0: the decision captured at the next phase boundary is forced
-  output logic fh_n,       // forced decision is +1 (active low)
-  output logic fm_n,       // forced decision is -1 (active low)
-  output logic sdo_h,      // raw decision stream: high comparator bit
-  output logic sdo_l,      // raw decision stream: low comparator bit
-  output logic sdv,        // stream bit valid this cycle
-  output logic sdf,        // first decision (D1) of a conversion
-  output logic sdl,        // last decision of a conversion
-  output logic sdp,        // pair whose weight applies to this decision: 0 = A, 1 = B
-  output logic tmb         // a test pair is in progress
+  output logic track,          // this phase tracks (changes at the rising edge)
+  output logic sel,            // this phase: 1 = pair A is around the op-amp, 0 = pair B
+  output logic vin_select,     // comparator inputs on VIN (1) or on the op-amp output (0)
+  output logic force_n,        // 0: the decision captured at the next phase boundary is forced
+  output logic force_high_n,   // forced decision is +1 (active low)
+  output logic force_low_n,    // forced decision is -1 (active low)
+  output logic stream_high,    // raw decision stream: high comparator bit
+  output logic stream_low,     // raw decision stream: low comparator bit
+  output logic stream_valid,   // stream bit valid this cycle
+  output logic stream_first,   // first decision (D1) of a conversion
+  output logic stream_last,    // last decision of a conversion
+  output logic stream_pair,    // pair whose weight applies to this decision: 0 = A, 1 = B
+  output logic test_busy       // a test pair is in progress
 );
   localparam int unsigned NTRK = 10;   // tracking phases
   localparam int unsigned NA_CV = 9;   // amplifications, normal conversion
@@ -100,16 +72,16 @@ module sequencer #(
     end else if (ready && start) begin
       begin_conv = 1'b1;
       nxt        = 6'd1;
-      nxt_tm     = tm;
-      nxt_p      = tm ? tm_pair : 1'b0;
-      nxt_side   = tm ? tm_side : 1'b0;
+      nxt_tm     = test;
+      nxt_p      = test ? test_pair : 1'b0;
+      nxt_side   = test ? test_side : 1'b0;
       nxt_second = 1'b0;
-      nxt_open   = tm;
+      nxt_open   = test;
     end else begin
-      nxt        = 6'd0;                // idle: tracking configuration, no conversion
-      nxt_tm     = 1'b0;
-      nxt_p      = 1'b0;
-      nxt_open   = 1'b0;
+      nxt      = 6'd0;                // idle: tracking configuration, no conversion
+      nxt_tm   = 1'b0;
+      nxt_p    = 1'b0;
+      nxt_open = 1'b0;
     end
   end
 
@@ -118,7 +90,7 @@ module sequencer #(
   logic trk_pair;
   always_comb begin
     if (nxt == 6'd0 || (cur != 6'd0 && nxt == last_ph))
-      trk_pair = pair_open ? conv_p : (tm ? tm_pair : 1'b0);
+      trk_pair = pair_open ? conv_p : (test ? test_pair : 1'b0);
     else
       trk_pair = nxt_p;
   end
@@ -153,37 +125,37 @@ module sequencer #(
   // Levels at the phase boundary: these registers take the place of latches in clockgen.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      trk <= 1'b1;
-      sel <= 1'b0;
+      track <= 1'b1;
+      sel   <= 1'b0;
     end else begin
-      trk <= trk_next;
-      sel <= sel_next;
+      track <= trk_next;
+      sel   <= sel_next;
     end
   end
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      wait_cnt    <= '0;
-      ready       <= 1'b0;
-      cur         <= 6'd0;
-      conv_tm     <= 1'b0;
-      conv_p      <= 1'b0;
-      pair_side   <= 1'b0;
-      pair_second <= 1'b0;
-      pair_open   <= 1'b0;
-      trk_next    <= 1'b1;
-      sel_next    <= 1'b0;
-      msel        <= 1'b1;
-      nfrc        <= 1'b1;
-      fh_n        <= 1'b1;
-      fm_n        <= 1'b1;
-      sdo_h       <= 1'b0;
-      sdo_l       <= 1'b0;
-      sdv         <= 1'b0;
-      sdf         <= 1'b0;
-      sdl         <= 1'b0;
-      sdp         <= 1'b0;
-      tmb         <= 1'b0;
+      wait_cnt     <= '0;
+      ready        <= 1'b0;
+      cur          <= 6'd0;
+      conv_tm      <= 1'b0;
+      conv_p       <= 1'b0;
+      pair_side    <= 1'b0;
+      pair_second  <= 1'b0;
+      pair_open    <= 1'b0;
+      trk_next     <= 1'b1;
+      sel_next     <= 1'b0;
+      vin_select   <= 1'b1;
+      force_n      <= 1'b1;
+      force_high_n <= 1'b1;
+      force_low_n  <= 1'b1;
+      stream_high  <= 1'b0;
+      stream_low   <= 1'b0;
+      stream_valid <= 1'b0;
+      stream_first <= 1'b0;
+      stream_last  <= 1'b0;
+      stream_pair  <= 1'b0;
+      test_busy    <= 1'b0;
     end else begin
       // power-up wait
       if (!ready) begin
@@ -192,23 +164,23 @@ module sequencer #(
       end
 
       // stream the decision captured at the start of this phase
-      sdv   <= reading;
-      sdo_h <= reading & d_h;
-      sdo_l <= reading & ~d_m;
-      sdf   <= reading && (cur == 6'(NTRK + 1));
-      sdl   <= reading && (cur == last_ph);
+      stream_valid <= reading;
+      stream_high  <= reading & decision_high;
+      stream_low   <= reading & ~decision_low;
+      stream_first <= reading && (cur == 6'(NTRK + 1));
+      stream_last  <= reading && (cur == last_ph);
       // decision k uses the weight of the pair that amplifies residue k (k odd: the first pair)
-      sdp   <= (cur - 6'(NTRK)) % 2 == 1 ? conv_p : ~conv_p;
+      stream_pair  <= (cur - 6'(NTRK)) % 2 == 1 ? conv_p : ~conv_p;
 
       // comparator inputs: on VIN from the capture phase through the D1 strobe (end of phase 10)
       // until the middle of phase 11; on the op-amp output for D2 onwards
       // (set here for the half period to come: 1 up to and including the middle of phase 10)
-      msel  <= (nxt == 6'd0) || (nxt <= phase_t'(NTRK + 1));
+      vin_select <= (nxt == 6'd0) || (nxt <= phase_t'(NTRK + 1));
 
       // forced first decision of a test conversion
-      nfrc  <= ~force_now;
-      fh_n  <= ~(force_now && fv_up && nxt_side);              // +1: upper neighbour near +Vref/4
-      fm_n  <= ~(force_now && !fv_up && !nxt_side);            // -1: lower neighbour near -Vref/4
+      force_n      <= ~force_now;
+      force_high_n <= ~(force_now && fv_up && nxt_side);    // +1: upper neighbour near +Vref/4
+      force_low_n  <= ~(force_now && !fv_up && !nxt_side);  // -1: lower neighbour near -Vref/4
 
       // levels of the next phase, and the move to it
       trk_next    <= nxt_trk;
@@ -219,7 +191,7 @@ module sequencer #(
       pair_side   <= nxt_side;
       pair_second <= nxt_second;
       pair_open   <= nxt_open;
-      tmb         <= nxt_tm;
+      test_busy   <= nxt_tm;
     end
   end
 endmodule

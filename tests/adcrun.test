@@ -293,12 +293,26 @@ test held-1.2 {a node missing from the solution, or no solution, fails} -body {
     list [fails {adcrun::held_error $solution {xadc.other 0.3}}] [fails {adcrun::held_error "no op" {vdd 1.2}}]
 } -result {ADCRUN ADCRUN}
 
+test held-1.3 {every deck is read: one 3 mV off among close ones fails, in either order} -setup {
+    set dir [makeDirectory held]
+    foreach {name state} {a 0.6 b 0.603} {
+        file mkdir [file join $dir $name]
+        adcrun::write_file [file join $dir $name run.log] [string map [list 0.6\n $state\n] $solution]
+    }
+} -body {
+    list [catch {adcrun::check_held $dir {a} {vdd 1.2 xadc.xg.ct 2.297 xadc.xg.cbot 0.6}}] \
+        [fails {adcrun::check_held $dir {a b} {vdd 1.2 xadc.xg.ct 2.297 xadc.xg.cbot 0.6}}] \
+        [fails {adcrun::check_held $dir {b a} {vdd 1.2 xadc.xg.ct 2.297 xadc.xg.cbot 0.6}}]
+} -cleanup {
+    removeDirectory held
+} -match glob -output {*deck a starts 0.000 mV*} -result {0 ADCRUN ADCRUN}
+
 # INPUTS
 
 test inputs-1.1 {the held inputs file reads} -body {
     set inputs [adcrun::read_inputs [file join $top tests cases convert_inputs.txt]]
-    list [dict get $inputs in1] [dict get $inputs tmp] [dict size $inputs]
-} -result {-0.452637 0.138000 9}
+    list [dict get $inputs in1] [dict get $inputs tmp] [dict get $inputs tmm] [dict size $inputs]
+} -result {-0.452637 0.138000 -0.138000 10}
 
 test inputs-1.2 {a missing input or a garbled line fails} -setup {
     set file [makeFile "in1 -0.4\nin2 x\n" bad_inputs.txt]

@@ -1,9 +1,3 @@
-# Tests of the recombination adder (rtl/recombine.sv) through its two benches, in Icarus:
-# the self-checking bench (tests/recombine_check.sv), the record-to-code bench
-# (benches/recombine_tb.sv) on known records and on one device's records with the weight word of
-# tester/weight.tcl, and synthesis in Yosys. A missing tool fails these tests.
-#   tclsh tests/recombine.test            (or tclsh tests/all.tcl)
-
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -14,7 +8,7 @@ set build [file join $top build]
 file mkdir $build
 source [file join $top tester weight.tcl]
 
-# Run a program: {exit-status output}; stdout and stderr together.
+# Program run {status output}
 proc run {args} {
     set status 0
     if {[catch {exec {*}$args 2>@1} out opts]} {
@@ -33,7 +27,7 @@ proc tb {records w} {
     run vvp [file join $::build recombine_tb.vvp] +records=$records +w=$w
 }
 
-# Code of a record by the formula, g = the word's halves / 2^16.
+# Code by the formula
 proc formula_code {W pair ds} {
     set gA [expr {($W & 0xFFFF) / 65536.0}]
     set gB [expr {(($W >> 16) & 0xFFFF) / 65536.0}]
@@ -42,19 +36,19 @@ proc formula_code {W pair ds} {
     return [expr {max(0, min(1023, int(floor(512.0 * (1.0 + $x)))))}]
 }
 
-test recombine-1.0 {both benches compile with the adder} -body {
+test recombine-1.0 {both testbenches compile with the adder} -body {
     compile recombine_check.vvp [file join $top tests recombine_check.sv] [file join $top rtl recombine.sv]
     compile recombine_tb.vvp [file join $top benches recombine_tb.sv] [file join $top rtl recombine.sv]
     list [file exists [file join $build recombine_check.vvp]] [file exists [file join $build recombine_tb.vvp]]
 } -result {1 1}
 
-test recombine-1.1 {self-checking bench: known answers, reset, random decisions and weights} -body {
+test recombine-1.1 {self-checking testbench: known answers, reset, random decisions and weights} -body {
     lassign [run vvp [file join $build recombine_check.vvp]] status out
     set last [lindex [split [string trim $out] \n] end]
     list $status [regexp {^(\d+) passed, 0 failed$} $last -> n] [expr {$n >= 4000}]
 } -result {0 1 1}
 
-test recombine-1.2 {record-to-code bench: known records, nominal weights} -body {
+test recombine-1.2 {record-to-code testbench: known records, nominal weights} -body {
     tb [file join $here cases cv_known.rec] 80008000
 } -result {0 {code x0p3 665
 code xm0p3 358
@@ -64,7 +58,7 @@ code d1a 768
 code d1b 768
 done}}
 
-test recombine-1.3 {record-to-code bench: g_A = 0.25 moves only the pair-A-first record} -body {
+test recombine-1.3 {record-to-code testbench: g_A = 0.25 moves only the pair-A-first record} -body {
     lindex [tb [file join $here cases cv_known.rec] 80004000] 1
 } -match glob -result {*code d1a 896
 code d1b 768
@@ -83,7 +77,7 @@ test recombine-1.4 {one device: the tester's W, the adder's codes, the formula a
         set L [dict get $r label]
         set want [formula_code $W [dict get $r pair] [dict get $r ds]]
         if {![regexp -line "^code $L (\\d+)\$" $out -> got]} { lappend bad "$L missing"; continue }
-        # label v<0.1 mV> or vm<0.1 mV>: the held input; within one code of floor(512 (1 + vin/Vref))
+        # held input from the label, in 0.1 mV
         regexp {^v(m?)(\d+)$} $L -> neg tenth
         set vin [expr {($neg eq "m" ? -1 : 1) * [scan $tenth %d] / 10000.0}]
         set ideal [expr {int(floor(512.0 * (1.0 + $vin / 0.5)))}]
@@ -92,7 +86,7 @@ test recombine-1.4 {one device: the tester's W, the adder's codes, the formula a
     list $status $n $W $bad
 } -result {0 8 0x80458010 {}}
 
-test recombine-1.5 {record-to-code bench: a (1,0) pair, a missing file, a missing weight fail} -body {
+test recombine-1.5 {record-to-code testbench: a (1,0) pair, a missing file, a missing weight fail} -body {
     lassign [tb [file join $here cases bad_comparator_10.rec] 80008000] s1 o1
     lassign [tb [file join $here cases no_such_file.rec] 80008000] s2 o2
     lassign [run vvp [file join $build recombine_tb.vvp] +records=[file join $here cases cv_known.rec]] s3 o3

@@ -1,22 +1,11 @@
-// Self-checking bench of rtl/recombine.sv: known answers, a reset test, then random decisions and
-// random weights (fixed seed, bounded count) against the recombination formula computed here
-// with real numbers:
-//     w = 1; x = 0; for i = 1..N: w' = g_p(i) w; x = x + D_i (w - w'); w = w'
-//     code = clamp(floor(512 (1 + x)), 0, 1023),   g_A = w[15:0]/2^16, g_B = w[31:16]/2^16
-// Each conversion checks the code and the adder's internal x against the real x within the
-// stated bound N^2 2^-28; where the real 512 (1 + x) lies within that bound of an integer, either
-// neighbouring code passes (counted and printed as edge cases). code_valid must be a one-cycle
-// pulse. Prints "N passed, N failed" and ends with a non-zero exit status on any failure.
-//
-//   iverilog -g2012 -o build/recombine_check.vvp tests/recombine_check.sv rtl/recombine.sv
-//   vvp build/recombine_check.vvp
+// Self-checking testbench of the recombination adder against a real-number model.
 
 `timescale 1ns / 1ps
 
 module recombine_check;
 
     localparam int NRAND = 4000;    // random conversions
-    localparam int FW = 28;         // fraction bits of the adder's x (rtl/recombine.sv)
+    localparam int FW = 28;         // fraction bits of the adder's x
 
     logic        clk = 1'b0;
     logic        rst_n;
@@ -32,20 +21,20 @@ module recombine_check;
     int passed = 0, failed = 0, edges = 0;
     int seed = 20240611;
 
-    // decisions of the conversion under test: +1, 0, -1, or 2 for the impossible pair (1,0)
+    // decisions, 2 for the pair (1,0)
     int dec [0:20];
 
     function automatic real weight(input logic [15:0] g16);
         return g16 / 65536.0;
     endfunction
 
-    // Real-number reference.
+    // REFERENCE
     function automatic real x_ref(input logic [31:0] wd, input logic first_b, input int n);
         real wacc, wn, g, x;
         int d;
         wacc = 1.0; x = 0.0;
         for (int i = 0; i < n; i++) begin
-            // i = 0 is decision 1: the first pair
+            // odd decisions on the first pair
             g = (((i % 2) == 0) ? first_b : !first_b) ? weight(wd[31:16]) : weight(wd[15:0]);
             wn = g * wacc;
             d = (dec[i] == 2) ? 0 : dec[i];
@@ -70,7 +59,7 @@ module recombine_check;
         $display("FAIL %s", what);
     endtask
 
-    // One conversion through the adder; returns its code and the adder's x (Vref units).
+    // one conversion
     task automatic convert(input logic [31:0] wd, input logic first_b, input int n,
                            input bit start_with_first, output int c, output real xd);
         int width;
@@ -111,7 +100,7 @@ module recombine_check;
         if (width != 1) fail($sformatf("code_valid high for %0d cycles", width));
     endtask
 
-    // Known answer: a record with a hand-computed code.
+    // known answer
     task automatic known(input string name, input logic [31:0] wd, input logic first_b,
                          input int n, input int expect_code);
         int c;
@@ -126,7 +115,7 @@ module recombine_check;
         end
     endtask
 
-    // Decisions from a string, one character each: + 0 - and x for the pair (1,0).
+    // decisions "+0-" and x for (1,0)
     task automatic set_dec(input string a);
         byte ch;
         for (int i = 0; i < a.len(); i++) begin
@@ -140,9 +129,8 @@ module recombine_check;
         end
     endtask
 
-    // Conversions back to back: each start comes with its first decision, in the cycle after the
-    // previous last decision, while the previous code is still being formed; a monitor compares
-    // each code as it comes out.
+    // Conversions back to back. Each start comes with its first decision in the cycle after the
+    // previous last one, while the previous code is still being formed.
     int exp_codes[$];
     real exp_x[$];
     task automatic stream(input int nconv);
@@ -209,9 +197,9 @@ module recombine_check;
     bit unknown;
 
     initial begin
-        // Reset test ($isunknown on a concatenation reads 1 in Icarus 13: one call per output).
-        // Inputs unknown, reset asserted between clock edges (asynchronous): the
-        // outputs must be known and 0 at once, and stay so while the clock runs in reset.
+        // RESET
+        // Call $isunknown once per output, because on a concatenation it reads 1 in Icarus 13.
+        // Reset is asserted between clock edges with every input unknown.
         rst_n = 1'bx;
         w = 'x; start = 1'bx; d_valid = 1'bx; d_hi = 1'bx; d_lo = 1'bx; d_pair = 1'bx;
         last = 1'bx;
@@ -234,8 +222,9 @@ module recombine_check;
         if (unknown) fail("reset: an output unknown or not 0 after reset");
         else passed++;
 
-        // Known answers, nominal weights: x = 0.0100110011 (binary) = 0.2998046875,
-        // 512 (1 + x) = 665.5 -> 665; negated -> 358.5 -> 358 (a factor of 2 gives 819 or 588).
+        // KNOWN ANSWERS
+        // x = 0.0100110011b = 0.2998046875 gives code 665, negated 358, and 819 or 588 with x
+        // doubled or halved
         set_dec("0+00++00++");
         known("x=+0.2998 nominal", 32'h8000_8000, 1'b0, 10, 665);
         set_dec("0-00--00--");
@@ -244,39 +233,39 @@ module recombine_check;
         known("all +1: x = 1 - 2^-10", 32'h8000_8000, 1'b0, 10, 1023);
         set_dec("----------");
         known("all -1: x = 2^-10 - 1", 32'h8000_8000, 1'b0, 10, 0);
-        // Pair order: g_A = 0.25, g_B = 0.5, D1 = +1 only: x = 1 - g_first.
+        // pair order, x = 1 - g_first
         set_dec("+000000000");
         known("D1 only, A first: x = 0.75", 32'h8000_4000, 1'b0, 10, 896);
         known("D1 only, B first: x = 0.5", 32'h8000_4000, 1'b1, 10, 768);
-        // g_A = 0.25, g_B = 0.75, D = +1, -1: A first x = 0.75 - 0.0625 = 0.6875 -> 864;
-        // B first x = 0.25 - 0.5625 = -0.3125 -> 352.
+        // g_A = 0.25, g_B = 0.75: x = 0.6875 A first, -0.3125 B first
         set_dec("+-00000000");
         known("+1 -1, A first", 32'hC000_4000, 1'b0, 10, 864);
         known("+1 -1, B first", 32'hC000_4000, 1'b1, 10, 352);
-        // The impossible comparator pair (1,0) counts as D = 0.
+        // pair (1,0) as D = 0
         set_dec("0+x0++00++");
         known("(1,0) as D = 0", 32'h8000_8000, 1'b0, 10, 665);
-        // Clamps: g = 0, x = D1 = +-1 -> 1024 -> 1023 and 0.
+        // clamps
         set_dec("+000000000");
         known("clamp high", 32'h0000_0000, 1'b0, 10, 1023);
         set_dec("-+++++++++");
         known("clamp low", 32'h0000_0000, 1'b0, 10, 0);
 
-        // Random decisions and weights.
+        // RANDOM DECISIONS AND WEIGHTS
+        // Codes within the adder's bound N^2 2^-28 of a code edge may take either neighbour.
         for (int k = 0; k < NRAND; k++) begin
             case (k % 4)
-                0, 1: begin      // near nominal: G within about 2 %
+                0, 1: begin      // G within 2 %
                     wd[15:0]  = 16'h8000 + ($random(seed) % 700);
                     wd[31:16] = 16'h8000 + ($random(seed) % 700);
                 end
-                2: wd = $random(seed);               // any weight word
-                3: begin                              // pairs 0.16 % apart, either order
+                2: wd = $random(seed);
+                3: begin                              // pairs 0.16 % apart
                     wd[15:0]  = 16'h8000 + ($random(seed) % 200);
                     wd[31:16] = ($random(seed) & 1) ? wd[15:0] + 16'd52 : wd[15:0] - 16'd52;
                 end
             endcase
             first_b = $random(seed) & 1;
-            n = ((k % 5) == 4) ? 21 : 10;             // some test-mode length records
+            n = ((k % 5) == 4) ? 21 : 10;             // some test-mode records
             for (int i = 0; i < n; i++) begin
                 dec[i] = ($unsigned($random(seed)) % 3) - 1;
                 if (($unsigned($random(seed)) % 64) == 0) dec[i] = 2;
@@ -307,7 +296,7 @@ module recombine_check;
         $finish(0);
     end
 
-    // A conversion that never gives a code is a failure, not a hang.
+    // time-out
     initial begin
         #50ms;
         $fatal(1, "recombine_check: time-out, %0d passed, %0d failed", passed, failed);

@@ -1,18 +1,18 @@
-# Writes the record files of tests/cases/ from the behavioural stage (tests/stage_model.tcl).
-#   tclsh tests/cases/make_cases.tcl          write every case file here
-#   cases::text NAME                          the text of one case (tests/weight.test compares)
-# Every file starts with comment lines saying how it was made. Held inputs are a little off the
-# thresholds (stage::held_inputs): +Vref/4 + 13 mV, -Vref/4 - 11 mV, +Vref/4 - 7 mV,
-# -Vref/4 + 17 mV, Vref = 0.5 V.
-
 namespace eval cases {
     variable dir [file dirname [file normalize [info script]]]
     variable gen "tests/cases/make_cases.tcl from tests/stage_model.tcl"
-    # Pairs 0.16 % apart: G_B = G_A (1 - 0.0016).
+    # pairs 0.16 % apart
     variable Ghi 1.99900
     variable Glo 1.99580
-    # Inputs of the normal conversions in device_split.rec (V), non-dyadic, across the range.
+    # non-dyadic inputs (V)
     variable cv_inputs {-0.4513 -0.3277 -0.1931 -0.0617 0.0473 0.1789 0.3021 0.4387}
+    # production sequence
+    variable count 250
+    variable noise 250e-6          ;# V rms per residue
+    variable seed 2
+    variable delta_A 8e-4          ;# 3-sigma Cs-half mismatch
+    variable delta_B -6e-4
+    variable block_offset 4e-3     ;# about 10 sigma of a block's G_A
 }
 source [file join $cases::dir .. stage_model.tcl]
 
@@ -23,7 +23,7 @@ proc cases::header {what} {
     return $lines
 }
 
-# Replace field k (0-based) of record line i.
+# Field k of record line i
 proc cases::setfield {lines i k value} {
     set f [regexp -all -inline {\S+} [lindex $lines $i]]
     lset f $k $value
@@ -42,11 +42,29 @@ proc cases::with_offsets {hi lo script} {
     try { uplevel 1 $script } finally { set stage::off_hi 0.0; set stage::off_lo 0.0 }
 }
 
+# Production records of one device
+proc cases::production {GA GB settings} {
+    variable count
+    variable noise
+    variable seed
+    stage::with [dict merge [dict create noise $noise seed $seed] $settings] {
+        set r [stage::production p13 0.138 0 $count $GA $GB]
+        lappend r {*}[stage::production m11 -0.136 -1 $count $GA $GB]
+    }
+    return $r
+}
+
 proc cases::text {name} {
     variable Ghi
     variable Glo
     variable cv_inputs
-    set split [stage::device $Ghi $Glo]    ;# p13 A lo/hi, B lo/hi, m11 ..., p07m ..., m17p ...
+    variable count
+    variable noise
+    variable seed
+    variable delta_A
+    variable delta_B
+    variable block_offset
+    set split [stage::device $Ghi $Glo]
     switch -- $name {
         tm_nominal {
             set h [header "test mode, G_A = G_B = 2 exactly, four held inputs\nexpect W = 0x80008000"]
@@ -142,6 +160,23 @@ proc cases::text {name} {
             set r [stage::tm_set q138 0.138 0 2.0 2.0]
             lset r 0 [lindex [stage::tm_set q138 0.200 0 2.0 2.0] 0]
         }
+        tm_noisy {
+            set h [header "production test mode, G_A = $Ghi, G_B = $Glo, thermal noise [expr {$noise * 1e6}] uV rms per\nresidue (seed $seed): $count test pairs in each order at p13 (+0.138 V) and m11 (-0.136 V),\nlabelled p13_r<k> and m11_r<k>"]
+            set r [production $Ghi $Glo {}]
+        }
+        tm_noisy_delta {
+            set h [header "tm_noisy with unequal Cs halves: D = 0 levels delta_A = $delta_A, delta_B = $delta_B (Vref)"]
+            set r [production $Ghi $Glo [list delta_A $delta_A delta_B $delta_B]]
+        }
+        bad_noisy_group {
+            set h [header "tm_noisy with p13's repetitions 100 to 149 from a device whose G_A is $block_offset higher\n(about 10 sigma of one block's G)"]
+            stage::with [list noise $noise seed $seed] {
+                set r [stage::production p13 0.138 0 100 $Ghi $Glo]
+                lappend r {*}[stage::production p13 0.138 0 50 [expr {$Ghi + $block_offset}] $Glo 100]
+                lappend r {*}[stage::production p13 0.138 0 [expr {$count - 150}] $Ghi $Glo 150]
+                lappend r {*}[stage::production m11 -0.136 -1 $count $Ghi $Glo]
+            }
+        }
         miss_pairs_swapped_everywhere {
             set h [header "tm_split_a_high with the pair letters of every record exchanged (A <-> B):\nindistinguishable from a device whose pairs are the other way round"]
             set r [lmap l $split {swap_pairs $l}]
@@ -157,7 +192,7 @@ proc cases::names {} {
         bad_swapped_labels bad_swapped_pairs bad_swapped_force bad_garbled_token
         bad_garbled_truncated bad_length bad_comparator_10 bad_saturated bad_missing_order
         bad_missing_partner bad_disagree bad_implausible bad_no_solution
-        miss_pairs_swapped_everywhere
+        tm_noisy tm_noisy_delta bad_noisy_group miss_pairs_swapped_everywhere
     }
 }
 

@@ -27,7 +27,9 @@ which the table gives.
 
 ## Results
 
-All runs are from 2026-12-21. Each wrote to its own folder (`--out build/crossings/BENCH_CROSSING`),
+All runs are from 2026-12-21, before the array and spine shields of the present layout and before
+the comparators' op-amp-side mux moved to the late phase edge; they were not run again after those
+changes. Each wrote to its own folder (`--out build/crossings/BENCH_CROSSING`),
 and the passive crossings ran with `-j 1`, the startup bench with `-j 2`. The offset and decision
 runs have the comparator mux that opens on clockgen's early edge, and the switch runs the 8 um
 summing-node switch. The loop and headroom runs simulate the schematic. The settle runs simulate

@@ -339,6 +339,102 @@ are recorded here too (what was tried, the figure it gave, the run).
   cost m7 its headroom (49.6 mV at ss); those keep their fingers. Extracted core: 261 MOSFETs;
   schematic headroom 122.6 / 58.8 / 74.8 mV (tt, ss, ff).
 
+## Real-number model (model/, benches/modelparams.tcl, benches/model.tcl)
+
+- **Parameter decks on a copied netlist.** The first residue deck ran on an old extraction and read
+  residues tens of mV off, with the input switches' gates only 0.46 to 0.69 V above VIN. Fix: the
+  decks include only the run's own $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+- **Residue deck opened the input switches before the top plates.** The deck's controls opened
+  every switch other than the top plates 0.5 ns before the phase end, although its comment said
+  after, so pair A sampled with the bottom plates floating first. The fitted gain read 1.975 at tt
+  and 1.966 at ff, and the weight procedure rejected the model's own test mode there ("implausible
+  W", runs build/model_w/tt1 and ff1). With the top plates first, as clockgen does it, the gain
+  reads 2.012 at tt and the model's test mode gives G_A 2.0055 against the transistors' 2.0027
+  (`signoff sim build/lead/mdev.toml model --corner tt`, 2026-12-21, a copy of the benches).
+- **Input memory in the residue deck.** With one 100 ns tracking phase a residue kept about
+  2.5 mV per volt of the previous input, which the fit took as gain and D = 0 level. Fix: the
+  held input moves by at most 0.375 V between cycles, D = 0 and D = +-1 are taken at the same held
+  input, and the fit carries a memory term that the model does not use.
+- **Held-output coupling.** Pair B's residue moved by 5.5 mV per volt of the output that the
+  op-amp held while B sampled (pair A 0.45 mV per volt, build/model/exp1/hist_b). The other pair's
+  bottom plates sit on the output during a hold, and their drawn wiring couples to this pair's top
+  plate. The fit and the model carry it per pair as r = f(y) + kappa (held - r).
+- **Over-range residues grew without limit** in the first model and the ramp reached only three
+  codes. Fix: the output is clamped at the op-amp's swing, which the loop deck measures.
+- **Icarus 13.** A string array with an initialiser crashed vvp at time 0, and a ternary of string
+  literals of unequal width padded a record field with a space. Fixes: names from a function, the
+  force value through a string variable.
+- **ngspice's `rusage all` prints no CPU time on this build.** Each parameter deck runs under bash,
+  whose `times` gives the CPU of its children.
+- **D = 0 level of each pair (model SNDR at ss below 57 dB).** With D = 0 one Cs half of each side
+  sits on REFP and the other on REFN, and the residue decks found a D = 0 level of 1.48 mV on pair
+  A and 1.22 mV on pair B at ss (run build/model_w/r6). The weight word cannot carry it, and the
+  model read 55.6 dB (58.5 dB with the levels removed). The mismatch runs of the whole converter
+  agree: their test mode at both thresholds fits the D = 0 level of each pair at -1.8 and -2.4 mV
+  (make mc, below). Cause: the array channel ran its Metal3 tracks side by side in the order the
+  drops came, so one Cs half's bottom-plate track ran beside its own top-plate track over most of
+  the array (5.0 fF against 1.7 fF for the other half). Fix in layout/mdac_core.py: a vss Metal3
+  line between every two channel tracks and a vss Metal4 shield past the last drop of each array
+  column. The D = 0 levels fell to -0.093 and -0.026 mV (layout run build/layout3/m8, ss).
+- **Pair B's coupling in the drawn core.** The sin spine ran 2.35 um from the goap spine for 41 um
+  and under goap's boost capacitor, which put 3.7 fF from nodes that follow the held output onto
+  sin; sip had the mirror fault with pair B's boosts, which cancelled pair A's own. Fix: the
+  summing-node and top-plate spines keep 3 um from the output and feedback boost nets, never pass
+  under their boost capacitors, and run between grounded vss Metal4 lines; the switch channel has
+  vss Metal3 lines beside those tracks. Each pair's coupling to the other pair's output followers
+  went from 0.55 and 6.09 fF to 1.47 and 1.46 fF, and the fitted coupling to 0.456 % and 0.429 %
+  (run m8). The summing nodes carry more capacitance (tap 104 to 131 fF, sin 27 to 41 fF), which
+  lowers the loop crossover at ss by 3 % (28.07 MHz, margin 72.8 deg). signoff/mdac_core.toml on
+  that layout: DRC clean, LVS match, settling 0.0307 mV at ss (0.111 mV before).
+
+- **Comparator mux kick on the sampled charge.** With the array shields in, the model still read
+  56.1 dB at ss, and the schematic alone showed 0.51 % of held-output coupling on both pairs. The
+  comparators' op-amp-side mux opened on clockgen's early edge, at the instant the sampling pair's
+  top plates open, so the mux switches' channel charge reached the sampled charge. Moving that
+  pulse 5 ns later in a copy of the decks took the schematic's coupling to 0.031 %. Fix in
+  cells/clockgen.sp: the op-amp side follows g, 0.4 ns after the top plates; the VIN side keeps
+  the early edge (gated by g it had moved the high trip point by +12 mV). The benches that drive
+  the mux from sources (settle, loop, headroom, the model's residue decks) follow. Results at ss:
+  the model's fitted gains 2.0002 and 1.9992 (2.0099 and 2.0069 before), coupling 0.16 %, SNDR
+  58.24 dB, INL 0.39 LSB, DNL 0.48 LSB (`signoff sim signoff/cyclic_adc.toml model --corner ss`,
+  build/lead/model_ss2); the settle bench's settled residue error -0.16 mV (-3.76 mV before) and
+  the convert bench's straight-line error 0.576, 0.401 and 0.000 LSB at tt, ss and ff (1.009,
+  1.250 and 1.549 before, `signoff sim signoff/cyclic_adc.toml convert --corner tt,ss,ff`,
+  build/lead/cv3).
+- **The model's slew rate at ff read 0.8 V/us.** At ff a 1 V step had settled by the first probe
+  at 20 ns, so the steepest stretch between probes was the settled tail, and the model's codes were
+  up to 296 LSB off the transistors' (agree_lsb in build/lead/cv3). Fix: probes at 3, 6, 9, 12 and
+  15 ns as well; the slew rate reads 88.6 V/us at ff, 53.3 at tt and 30.2 at ss, and the model's
+  codes of the eight held inputs lie within 1 LSB of the transistors' at all three corners with
+  each run's weight word.
+- **Second circuit fault (not found).** The model's SNDR at ss has 1.24 dB of margin. Slips in the
+  schematic blocks, each tried on the model bench at ss in a copy of the tree: a ladder unit three
+  units long 57.19 dB (thresholds +-84 mV off), four units 57.31 dB (+-112 mV), five units or both
+  inner units at three saturated the test records and the weight procedure rejected the part (no
+  value); the comparators' hold capacitors left out 57.17 dB (+-103 mV); the op-amp's CMFB mirror
+  at 12.2 or 20.2 um 58.21 and 58.25 dB; the bias output mirror at half width did not move the
+  SNDR, and at a tenth the weights were rejected. Offsets inside the redundancy are corrected, and
+  linear settling errors calibrate out with the weights; the terms that the weights cannot carry
+  come from the drawn core. Open in signoff/pending.
+
+## Logic and the flow (rtl/adc_logic.sv, benches/logic_tb.sv, flow/)
+
+- **First flow run too slow.** At 40 % utilisation with ABC's speed script (5,693 cells) detailed
+  routing spent 11 CPU-minutes on two passes and left 1,157 violations, mostly Metal2 shorts at
+  the cells' pins. Fix: ABC's area script (4,761 cells), 30 % utilisation, density 0.45 and one
+  site of padding each side. Pin access fell from 116 to 13 CPU-s and the route ends clean in
+  about 7 CPU-minutes.
+- **Logic power.** The default input activity treats the weight word as toggling and gave 473 uW
+  at the slow corner. The weight word, reset and test inputs are held, and the decisions toggle
+  half a time a cycle, which gives 266 uW with the typical library (flow/activity.tcl).
+- **Testbench slips in Icarus.** No `case` on a string, `edge` is a keyword, and an unsigned code
+  compared with `ideal - 1` went unsigned at code 0. Fixes: an if chain, another name, a cast.
+- **The last decision's weight is nearly invisible in the codes.** With G_A = 2.010 and
+  G_B = 1.992 it moves x by about 9e-6, so only conversions within that distance of a code edge
+  show a slip there. The testbench checks the streamed pair of every decision and recombines the
+  decisions with the real-number formula, and its 2,000-point ramp must hold at least three
+  conversions whose code depends on the last decision's pair.
+
 ## CI time
 
 - **Whole-converter decks too slow for CI at ss (2026-12-20).** The first full CI run on a clean
