@@ -252,7 +252,9 @@ the block benches at the supply, temperature and passive crossings of doc/crossi
      - A larger Miller capacitor with more stage-1 current, within the 720 uA budget.
      - ``loop`` noise_in_uv at ss; ``make model``
      - Crossings: 176 uV at ss, 195 uV at tt with wcs passives and 247 uV at ff, 1.08 V, 105 C,
-       against 130 uV. Open.
+       against 130 uV. On the shielded core at ss (``make plots``, 2026-12-21) the loop bench reads
+       164 uV, and the model's estimate per sample with kT/C is 182 uV; the model's SNDR at ss is
+       58.24 dB with it. The 130 uV budget is still missed; no row depends on it.
    * - R22
      - D = 0 puts one Cs half on each reference, so unequal halves offset the D = 0 residue by
        about 2.7e-4 Vref (1 sigma). A test near one threshold biases G by 0.04 % at 3 sigma.

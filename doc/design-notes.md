@@ -511,4 +511,13 @@ are recorded here too (what was tried, the figure it gave, the run).
   3.25 Newton iterations each, 5.8 ms an iteration for 659 PSP instances, so device evaluation is
   about 85 % of the time. The budget (200 in all, 120 for these decks) is still missed by 1.6
   times; it stays open in signoff/pending.
-
+- **The fourth CI run of 2026-12-21 (clean clone of f642698).** `.ci/run` took 79.0 minutes on
+  8 cores and 421.2 CPU-minutes, with the model, logic and flow benches in. The deck pool had five
+  slots (seven before), because a convert run at tt with five slots and little else on the machine
+  ran its power-up deck at 41.9 s per simulated us against 76 in CI. In this CI run the tt decks
+  still ran at 61 to 76 s per us, since the block benches, the model's parameter decks and signoff's
+  other jobs share the cores, and signoff's eight jobs were held by whole-converter benches waiting
+  for a slot, so the model, logic, flow, switch and decision benches started late. The convert
+  decks took 3,040 s at tt, 3,904 s at ss and 3,009 s at ff (2,524, 3,164 and 2,542 s in a run
+  with six slots and nothing else), the model bench's parameter decks 278 s, the flow 508 s. The
+  budget is still missed; open.
